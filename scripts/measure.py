@@ -1,0 +1,291 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# measure.py   figure extractors for the Logta benches
+# ----------------------------------------------------------------------------
+"""Extract gain, unity-gain frequency, phase margin and settling time.
+
+Every bench writes its waveforms with ngspice `wrdata` (wr_singlescale and
+wr_vecnames set) and this script turns them into `name = number` lines.
+A waveform that is missing, short, non-numeric or out of order raises
+MeasureError, so a broken run never yields a figure.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ============================================================================
+# Waveform files
+# ============================================================================
+def read_wrdata(path, names=None):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: waveform file missing")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    header = lines[0]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: NaN or infinite sample")
+    table = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    scale = data[:, 0]
+    if np.any(np.diff(scale) <= 0):
+        raise MeasureError(f"{path}: scale column {header[0]} is not increasing")
+    for name in names or []:
+        if name.lower() not in table:
+            raise MeasureError(f"{path}: no column {name}")
+    return table
+
+
+def complex_column(table, stem):
+    return table[f"{stem}_re"] + 1j * table[f"{stem}_im"]
+
+
+# ============================================================================
+# Frequency response
+# ============================================================================
+def unwrap_deg(phase):
+    return np.degrees(np.unwrap(np.radians(phase)))
+
+
+def dc_gain_db(freq, gain_db):
+    return float(gain_db[0])
+
+
+def unity_gain_frequency(freq, gain_db):
+    """First downward 0 dB crossing, interpolated on log frequency."""
+    if gain_db[0] <= 0:
+        raise MeasureError(f"gain at {freq[0]:.3g} Hz is {gain_db[0]:.2f} dB, no unity crossing above it")
+    below = np.nonzero(gain_db <= 0)[0]
+    if below.size == 0:
+        raise MeasureError(f"gain stays above 0 dB up to {freq[-1]:.3g} Hz")
+    k = below[0]
+    x0, x1 = math.log10(freq[k - 1]), math.log10(freq[k])
+    y0, y1 = gain_db[k - 1], gain_db[k]
+    return 10 ** (x0 + (x1 - x0) * y0 / (y0 - y1))
+
+
+def phase_at(freq, phase_deg, at_hz):
+    return float(np.interp(math.log10(at_hz), np.log10(freq), phase_deg))
+
+
+def phase_margin(freq, gain_db, phase_deg):
+    """Phase margin of a loop gain whose low-frequency phase is near 0 deg."""
+    phase = unwrap_deg(phase_deg)
+    start = phase[0]
+    if abs(start) > 45:
+        raise MeasureError(f"loop phase at {freq[0]:.3g} Hz is {start:.1f} deg, expected near 0 (sign swapped?)")
+    ugf = unity_gain_frequency(freq, gain_db)
+    return 180.0 + phase_at(freq, phase, ugf)
+
+
+def loop_figures(freq, loop):
+    gain_db = 20 * np.log10(np.abs(loop))
+    phase_deg = np.degrees(np.angle(loop))
+    return {
+        "gain_db": dc_gain_db(freq, gain_db),
+        "ugf_hz": unity_gain_frequency(freq, gain_db),
+        "pm_deg": phase_margin(freq, gain_db, phase_deg),
+    }
+
+
+def loop_from_closed(closed):
+    """Loop gain L from the closed-loop ratio T = L / (1 + L)."""
+    if np.any(np.abs(1 - closed) < 1e-12):
+        raise MeasureError("closed-loop ratio is exactly one, loop gain undefined")
+    return closed / (1 - closed)
+
+
+def double_injection(voltage_ratio, current_ratio):
+    """Middlebrook's loop gain from the voltage and current injection ratios."""
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+# ============================================================================
+# Settling
+# ============================================================================
+def settling_time(time, value, edge, stop, tolerance=0.005, tail=0.1):
+    """Time from edge until value stays within tolerance of its settled level.
+
+    The settled level is the mean over the last `tail` fraction of the
+    window [edge, stop], and the band is tolerance times the step from the
+    level just before the edge.
+    """
+    if not time[0] < edge < stop <= time[-1] * (1 + 1e-9):
+        raise MeasureError(f"window {edge:.4g}..{stop:.4g} s outside the waveform {time[0]:.4g}..{time[-1]:.4g} s")
+    before = value[time <= edge]
+    if before.size == 0:
+        raise MeasureError("no sample before the edge")
+    initial = before[-1]
+    inside = (time >= edge) & (time <= stop)
+    window_time, window_value = time[inside], value[inside]
+    if window_time.size < 20:
+        raise MeasureError(f"only {window_time.size} samples between edge and stop")
+    tail_start = stop - tail * (stop - edge)
+    final_part = window_value[window_time >= tail_start]
+    final = float(np.mean(final_part))
+    step = final - initial
+    if abs(step) < 1e-6:
+        raise MeasureError(f"step of {step:.3g} V at {edge:.4g} s, no edge to settle")
+    band = tolerance * abs(step)
+    if np.max(np.abs(final_part - final)) > band:
+        raise MeasureError(f"edge at {edge:.4g} s not settled by {stop:.4g} s")
+    outside = np.nonzero(np.abs(window_value - final) > band)[0]
+    if outside.size == 0:
+        return 0.0
+    k = outside[-1]
+    if k + 1 >= window_time.size:
+        raise MeasureError(f"edge at {edge:.4g} s leaves the band at the window end")
+    # interpolate the last band exit
+    t0, t1 = window_time[k], window_time[k + 1]
+    e0 = abs(window_value[k] - final) - band
+    e1 = abs(window_value[k + 1] - final) - band
+    cross = t0 + (t1 - t0) * e0 / (e0 - e1) if e0 != e1 else t1
+    return cross - edge
+
+
+def worst(values, sense):
+    if len(values) == 0:
+        raise MeasureError("no values to pick from")
+    if sense == "min":
+        return min(values)
+    if sense == "max":
+        return max(values)
+    raise MeasureError(f"unknown sense {sense}")
+
+
+# ============================================================================
+# Bench post-processing
+# ============================================================================
+def run_dir(args):
+    folder = args.dir or os.environ.get("SIGNOFF_DIR") or "."
+    if not os.path.isdir(folder):
+        raise MeasureError(f"{folder}: no run folder")
+    return folder
+
+
+def read_points(folder, name):
+    path = os.path.join(folder, name)
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: point list missing")
+    points = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 4:
+                raise MeasureError(f"{path}:{number}: expected file, icm, direction, lp")
+            points.append((fields[0], float(fields[1]), fields[2], int(float(fields[3]))))
+    if not points:
+        raise MeasureError(f"{path}: no points")
+    return points
+
+
+def emit(name, value, fmt="{:.4g}"):
+    print(f"{name} = {fmt.format(value)}")
+
+
+def post_ac(args):
+    """Open-loop sweep: one file per input common-mode point."""
+    folder = run_dir(args)
+    points = read_points(folder, args.points)
+    if args.expect and len(points) != args.expect:
+        raise MeasureError(f"{len(points)} points, the sweep has {args.expect}")
+    print(f"# {'icm':>6} {'dir':>4} {'lp':>3} {'gain dB':>8} {'ugf MHz':>8} {'pm deg':>7}")
+    for file, icm, direction, lp in points:
+        table = read_wrdata(os.path.join(folder, file), ["frequency", "ol_re", "ol_im"])
+        result = loop_figures(table["frequency"], complex_column(table, "ol"))
+        print(f"# {icm:6.3f} {direction:>4} {lp:3d} {result['gain_db']:8.2f} "
+              f"{result['ugf_hz'] / 1e6:8.2f} {result['pm_deg']:7.1f}")
+        emit("gain_db", result["gain_db"])
+        emit("ugf_mhz", result["ugf_hz"] / 1e6)
+        emit("pm_deg", result["pm_deg"])
+
+
+def post_speed(args):
+    folder = run_dir(args)
+    ugf = {}
+    for lp in (1, 0):
+        table = read_wrdata(os.path.join(folder, f"speed_lp{lp}.dat"), ["frequency", "ol_re", "ol_im"])
+        ugf[lp] = loop_figures(table["frequency"], complex_column(table, "ol"))["ugf_hz"]
+        print(f"# lp {lp}: ugf {ugf[lp] / 1e6:.2f} MHz")
+    emit("ugf_ratio", ugf[0] / ugf[1])
+
+
+def post_cmloop(args):
+    """Common-mode loop gain from the vocm-to-output transfer T = L / (1 + L)."""
+    folder = run_dir(args)
+    points = read_points(folder, args.points)
+    for file, icm, direction, lp in points:
+        table = read_wrdata(os.path.join(folder, file), ["frequency", "cm_re", "cm_im"])
+        loop = loop_from_closed(complex_column(table, "cm"))
+        result = loop_figures(table["frequency"], loop)
+        print(f"# icm {icm:.3f} lp {lp}: cm loop {result['gain_db']:.1f} dB, "
+              f"ugf {result['ugf_hz'] / 1e6:.2f} MHz, pm {result['pm_deg']:.1f} deg")
+        emit("pm_deg", result["pm_deg"])
+        emit("ugf_mhz", result["ugf_hz"] / 1e6)
+
+
+def post_step(args):
+    folder = run_dir(args)
+    table = read_wrdata(os.path.join(folder, "step.dat"), ["time", "outd"])
+    edges = [float(edge) for edge in args.edges.split(",")]
+    stops = edges[1:] + [table["time"][-1]]
+    times = []
+    for edge, stop in zip(edges, stops):
+        settle = settling_time(table["time"], table["outd"], edge, stop, args.tolerance)
+        times.append(settle)
+        print(f"# edge at {edge * 1e9:.0f} ns: settled in {settle * 1e9:.1f} ns")
+        emit("settle_ns", settle * 1e9)
+    injection = os.path.join(folder, "loop_v.dat")
+    if os.path.exists(injection) or args.loop:
+        voltage = read_wrdata(injection, ["frequency", "tv_re", "tv_im"])
+        current = read_wrdata(os.path.join(folder, "loop_i.dat"), ["frequency", "ti_re", "ti_im"])
+        if not np.array_equal(voltage["frequency"], current["frequency"]):
+            raise MeasureError("injection runs have different frequency grids")
+        loop = double_injection(complex_column(voltage, "tv"), complex_column(current, "ti"))
+        result = loop_figures(voltage["frequency"], loop)
+        print(f"# feedback loop: {result['gain_db']:.1f} dB, ugf {result['ugf_hz'] / 1e6:.2f} MHz")
+        emit("loop_pm_deg", result["pm_deg"])
+        emit("loop_ugf_mhz", result["ugf_hz"] / 1e6)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("bench", choices=["ac", "speed", "cmloop", "step"])
+    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--points", default="points.txt")
+    parser.add_argument("--expect", type=int, default=0, help="number of points the sweep must have")
+    parser.add_argument("--edges", default="", help="edge times in seconds, comma separated")
+    parser.add_argument("--tolerance", type=float, default=0.005)
+    parser.add_argument("--loop", action="store_true", help="require the loop-gain injection runs")
+    args = parser.parse_args(argv)
+    handlers = {"ac": post_ac, "speed": post_speed, "cmloop": post_cmloop, "step": post_step}
+    try:
+        handlers[args.bench](args)
+    except MeasureError as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

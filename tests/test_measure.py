@@ -1,0 +1,266 @@
+# ----------------------------------------------------------------------------
+# test_measure.py   extractor tests on simulated RC networks
+# ----------------------------------------------------------------------------
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import measure  # noqa: E402
+
+
+def simulate(deck, folder, replace=None):
+    """Run one case deck in folder and return the folder."""
+    with open(os.path.join(CASES, deck)) as handle:
+        text = handle.read()
+    for old, new in (replace or {}).items():
+        if old not in text:
+            raise AssertionError(f"{deck}: no '{old}' to replace")
+        text = text.replace(old, new)
+    with open(os.path.join(folder, deck), "w") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0 or "rror" in result.stdout + result.stderr:
+        raise AssertionError(f"ngspice failed on {deck}:\n{result.stdout}\n{result.stderr}")
+    return folder
+
+
+def two_pole(freq, gain, pole1, pole2):
+    return gain / ((1 + 1j * freq / pole1) * (1 + 1j * freq / pole2))
+
+
+def two_pole_unity(gain, pole1, pole2):
+    low, high = math.log10(pole1), math.log10(gain * pole1 * 10)
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if abs(two_pole(10 ** middle, gain, pole1, pole2)) > 1:
+            low = middle
+        else:
+            high = middle
+    unity = 10 ** low
+    margin = 180 - math.degrees(math.atan(unity / pole1) + math.atan(unity / pole2))
+    return unity, margin
+
+
+def first_order_settle(tau, ramp=2e-9, tolerance=0.005):
+    return tau * math.log((tau / ramp) * (math.exp(ramp / tau) - 1) / tolerance)
+
+
+class Simulated(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp(prefix="measure_")
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def loop(self, deck, stem, replace=None):
+        simulate(deck, self.folder, replace)
+        name = {"two_pole.sp": "two_pole.dat", "swapped.sp": "swapped.dat", "closed.sp": "closed.dat"}[deck]
+        table = measure.read_wrdata(os.path.join(self.folder, name))
+        return table["frequency"], measure.complex_column(table, stem)
+
+
+class FrequencyResponse(Simulated):
+    def check_two_pole(self, gain, pole1, pole2, replace=None):
+        freq, loop = self.loop("two_pole.sp", "ol", replace)
+        result = measure.loop_figures(freq, loop)
+        unity, margin = two_pole_unity(gain, pole1, pole2)
+        self.assertAlmostEqual(result["gain_db"], 20 * math.log10(gain), delta=0.01)
+        self.assertLess(abs(result["ugf_hz"] / unity - 1), 0.005)
+        self.assertLess(abs(result["pm_deg"] - margin), 0.2)
+
+    def test_two_pole(self):
+        self.check_two_pole(1000, 10e3, 50e6)
+
+    def test_lower_second_pole(self):
+        # 5 MHz second pole: margin near 27 deg, so a factor of 2 in either pole shows
+        self.check_two_pole(1000, 10e3, 5e6, {"p2=50meg": "p2=5meg"})
+
+    def test_doubled_first_pole(self):
+        self.check_two_pole(1000, 20e3, 50e6, {"p1=10k": "p1=20k"})
+
+    def test_swapped_sign_raises(self):
+        freq, loop = self.loop("swapped.sp", "ol")
+        with self.assertRaises(measure.MeasureError):
+            measure.loop_figures(freq, loop)
+
+    def test_loop_from_closed_loop(self):
+        freq, closed = self.loop("closed.sp", "cm", {"p2=50meg": "p2=8meg"})
+        result = measure.loop_figures(freq, measure.loop_from_closed(closed))
+        unity, margin = two_pole_unity(1000, 10e3, 8e6)
+        self.assertLess(abs(result["ugf_hz"] / unity - 1), 0.005)
+        self.assertLess(abs(result["pm_deg"] - margin), 0.2)
+
+    def test_double_injection(self):
+        simulate("injection.sp", self.folder)
+        voltage = measure.read_wrdata(os.path.join(self.folder, "loop_v.dat"))
+        current = measure.read_wrdata(os.path.join(self.folder, "loop_i.dat"))
+        freq = voltage["frequency"]
+        loop = measure.double_injection(measure.complex_column(voltage, "tv"), measure.complex_column(current, "ti"))
+        s = 2j * math.pi * freq
+        shunt = 1 / (1 / 100e3 + s * 1e-12)
+        expected = 300 / (1 + s / (2 * math.pi * 200e3)) * shunt / (100e3 + shunt)
+        self.assertLess(np.max(np.abs(loop / expected - 1)), 1e-3)
+        both = measure.loop_figures(freq, loop)
+        alone = measure.loop_figures(freq, measure.complex_column(voltage, "tv"))
+        # the loaded break point makes voltage injection alone read high
+        self.assertGreater(alone["pm_deg"] - both["pm_deg"], 30)
+
+
+class Settling(Simulated):
+    def edges(self, deck, data):
+        simulate(deck, self.folder)
+        table = measure.read_wrdata(os.path.join(self.folder, data))
+        first = measure.settling_time(table["time"], table["outd"], 100e-9, 1100e-9)
+        second = measure.settling_time(table["time"], table["outd"], 1100e-9, 2000e-9)
+        return first, second
+
+    def test_rising_then_falling(self):
+        first, second = self.edges("settle.sp", "step.dat")
+        self.assertLess(abs(first / first_order_settle(18e-9) - 1), 0.01)
+        self.assertLess(abs(second / first_order_settle(36e-9) - 1), 0.01)
+
+    def test_falling_then_rising(self):
+        first, second = self.edges("settle_swapped.sp", "step_swapped.dat")
+        self.assertLess(abs(first / first_order_settle(18e-9) - 1), 0.01)
+        self.assertLess(abs(second / first_order_settle(36e-9) - 1), 0.01)
+
+    def test_short_window_raises(self):
+        simulate("settle.sp", self.folder)
+        table = measure.read_wrdata(os.path.join(self.folder, "step.dat"))
+        with self.assertRaises(measure.MeasureError):
+            measure.settling_time(table["time"], table["outd"], 100e-9, 160e-9)
+
+    def test_no_edge_raises(self):
+        simulate("settle.sp", self.folder)
+        table = measure.read_wrdata(os.path.join(self.folder, "step.dat"))
+        with self.assertRaises(measure.MeasureError):
+            measure.settling_time(table["time"], table["outd"], 700e-9, 1000e-9)
+
+    def test_step_bench_worst_edge(self):
+        simulate("settle_swapped.sp", self.folder)
+        os.rename(os.path.join(self.folder, "step_swapped.dat"), os.path.join(self.folder, "step.dat"))
+        output = run_cli(["step", "--dir", self.folder, "--edges", "100e-9,1100e-9"])
+        values = figures(output, "settle_ns")
+        self.assertEqual(len(values), 2)
+        self.assertLess(abs(values[0] / (first_order_settle(18e-9) * 1e9) - 1), 0.01)
+        self.assertLess(abs(values[1] / (first_order_settle(36e-9) * 1e9) - 1), 0.01)
+
+
+class Worst(unittest.TestCase):
+    def test_both_orders(self):
+        for values in ([61.0, 57.5], [57.5, 61.0]):
+            self.assertEqual(measure.worst(values, "min"), 57.5)
+            self.assertEqual(measure.worst(values, "max"), 61.0)
+
+    def test_empty_raises(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.worst([], "min")
+
+
+class Garbled(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp(prefix="garbled_")
+        simulate("two_pole.sp", self.folder)
+        with open(os.path.join(self.folder, "two_pole.dat")) as handle:
+            self.lines = handle.read().splitlines()
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def write(self, lines):
+        path = os.path.join(self.folder, "bad.dat")
+        with open(path, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        return path
+
+    def test_missing_file(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_wrdata(os.path.join(self.folder, "none.dat"))
+
+    def test_empty_file(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_wrdata(self.write([]))
+
+    def test_truncated_row(self):
+        lines = list(self.lines)
+        lines[40] = " ".join(lines[40].split()[:2])
+        with self.assertRaises(measure.MeasureError):
+            measure.read_wrdata(self.write(lines))
+
+    def test_not_a_number(self):
+        lines = list(self.lines)
+        fields = lines[40].split()
+        fields[1] = "nan"
+        lines[40] = " ".join(fields)
+        with self.assertRaises(measure.MeasureError):
+            measure.read_wrdata(self.write(lines))
+
+    def test_text_in_data(self):
+        lines = list(self.lines)
+        lines[40] = "Warning: singular matrix"
+        with self.assertRaises(measure.MeasureError):
+            measure.read_wrdata(self.write(lines))
+
+    def test_scale_out_of_order(self):
+        lines = list(self.lines)
+        lines[40], lines[41] = lines[41], lines[40]
+        with self.assertRaises(measure.MeasureError):
+            measure.read_wrdata(self.write(lines))
+
+    def test_missing_column(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_wrdata(os.path.join(self.folder, "two_pole.dat"), ["frequency", "cm_re"])
+
+    def test_no_unity_crossing(self):
+        table = measure.read_wrdata(os.path.join(self.folder, "two_pole.dat"))
+        keep = table["frequency"] < 1e6
+        with self.assertRaises(measure.MeasureError):
+            measure.loop_figures(table["frequency"][keep], measure.complex_column(table, "ol")[keep])
+
+    def test_cli_missing_point_gives_no_figure(self):
+        with open(os.path.join(self.folder, "points.txt"), "w") as handle:
+            handle.write("two_pole.dat 0.72 up 1\nabsent.dat 0.74 up 1\n")
+        result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "measure.py"), "ac",
+                                 "--dir", self.folder], capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(len(figures(result.stdout, "gain_db")), 1)
+
+    def test_cli_short_sweep_raises(self):
+        with open(os.path.join(self.folder, "points.txt"), "w") as handle:
+            handle.write("two_pole.dat 0.72 up 1\n")
+        result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "measure.py"), "ac",
+                                 "--dir", self.folder, "--expect", "22"], capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(figures(result.stdout, "gain_db"), [])
+
+
+def run_cli(arguments):
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "measure.py")] + arguments,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise AssertionError(result.stderr)
+    return result.stdout
+
+
+def figures(output, name):
+    values = []
+    for line in output.splitlines():
+        if line.startswith(f"{name} = "):
+            values.append(float(line.split("=")[1]))
+    return values
+
+
+if __name__ == "__main__":
+    unittest.main()
