@@ -255,17 +255,18 @@ def post_step(args):
         times.append(settle)
         print(f"# edge at {edge * 1e9:.0f} ns: settled in {settle * 1e9:.1f} ns")
         emit("settle_ns", settle * 1e9)
-    injection = os.path.join(folder, "loop_v.dat")
-    if os.path.exists(injection) or args.loop:
-        voltage = read_wrdata(injection, ["frequency", "tv_re", "tv_im"])
-        current = read_wrdata(os.path.join(folder, "loop_i.dat"), ["frequency", "ti_re", "ti_im"])
+    if not args.loop:
+        return
+    for stem, icm, tag, lp in read_points(folder, "loop_points.txt"):
+        voltage = read_wrdata(os.path.join(folder, f"{stem}_v.dat"), ["frequency", "tv_re", "tv_im"])
+        current = read_wrdata(os.path.join(folder, f"{stem}_i.dat"), ["frequency", "ti_re", "ti_im"])
         if not np.array_equal(voltage["frequency"], current["frequency"]):
-            raise MeasureError("injection runs have different frequency grids")
+            raise MeasureError(f"{stem}: injection runs have different frequency grids")
         loop = double_injection(complex_column(voltage, "tv"), complex_column(current, "ti"))
         result = loop_figures(voltage["frequency"], loop)
-        print(f"# feedback loop: {result['gain_db']:.1f} dB, ugf {result['ugf_hz'] / 1e6:.2f} MHz")
+        print(f"# feedback loop at icm {icm:.3f}: {result['gain_db']:.1f} dB, "
+              f"ugf {result['ugf_hz'] / 1e6:.2f} MHz, pm {result['pm_deg']:.1f} deg")
         emit("loop_pm_deg", result["pm_deg"])
-        emit("loop_ugf_mhz", result["ugf_hz"] / 1e6)
 
 
 def main(argv=None):

@@ -1,0 +1,51 @@
+# ----------------------------------------------------------------------------
+# Makefile   Logta simulation, sweeps and tests
+# ----------------------------------------------------------------------------
+CORNER ?= tt
+VDD    ?= 1.8
+TEMP   ?= 27
+MODE   ?= low-power
+PYTHON ?= python3
+SHELL  := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+CORNERS := tt ss ff sf fs
+
+# ============================================================================
+# Argument checks
+# ============================================================================
+ifeq ($(filter $(CORNER),$(CORNERS)),)
+$(error CORNER=$(CORNER) is not a SKY130 process corner; use one of: $(CORNERS))
+endif
+ifneq ($(shell $(PYTHON) -c 'import sys; v = float(sys.argv[1]); print(1 if 1.6 <= v <= 2.0 else "")' '$(VDD)' 2>/dev/null),1)
+$(error VDD=$(VDD) is outside the supply range; use a value from 1.6 to 2.0 V)
+endif
+ifneq ($(shell $(PYTHON) -c 'import sys; v = float(sys.argv[1]); print(1 if -55 <= v <= 125 else "")' '$(TEMP)' 2>/dev/null),1)
+$(error TEMP=$(TEMP) is outside the temperature range; use a value from -55 to 125 C)
+endif
+ifeq ($(filter $(MODE),full low-power),)
+$(error MODE=$(MODE) is not a mode; use one of: full low-power)
+endif
+
+RUN := $(PYTHON) scripts/run_bench.py --corner $(CORNER) --vdd $(VDD) --temp $(TEMP)
+LP  := $(if $(filter full,$(MODE)),0,1)
+
+.PHONY: sim sweep step test clean
+
+# ============================================================================
+# Targets
+# ============================================================================
+sim:
+	$(RUN) ac --param lp=1 | grep '^#'
+
+sweep:
+	$(RUN) ac --param lp=$(LP) | grep '^#'
+
+step:
+	$(RUN) step
+
+test:
+	$(PYTHON) -m unittest discover -s tests -v
+
+clean:
+	rm -rf build

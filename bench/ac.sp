@@ -1,0 +1,72 @@
+Logta ac bench
+* ----------------------------------------------------------------------------
+* ac.sp   open-loop sweep of the input common mode
+* ----------------------------------------------------------------------------
+.param lp=1 icm=0.72 nsn=0 nsp=1
+.include circuit/ncore.sp
+.include circuit/pcore.sp
+.include circuit/ncmfb.sp
+.include circuit/pcmfb.sp
+.include circuit/bias.sp
+.include circuit/cmp.sp
+.include circuit/select.sp
+.include bench/open_loop.sp
+
+.control
+set wr_singlescale
+set wr_vecnames
+save outp outn n_sel p_sel lp vdd
+echo "" > points.txt
+let count = 0
+
+* upward, state carried from the point below
+set state_n = 0
+set state_p = 1
+foreach level 0.72 0.74 0.76 0.78 0.80 0.82 0.84 0.86 0.88 0.90 0.92
+  alterparam icm = $level
+  alterparam nsn = $state_n
+  alterparam nsp = $state_p
+  reset
+  op
+  let high_n = v(n_sel) > 0.5*v(vdd)
+  let high_p = v(p_sel) > 0.5*v(vdd)
+  set state_n = "$&high_n"
+  set state_p = "$&high_p"
+  let lp_high = v(lp) > 0.5*v(vdd)
+  set mode = "$&lp_high"
+  echo "icm $level up: n_sel $state_n p_sel $state_p"
+  ac dec 20 10 10g
+  let ol = v(outp) - v(outn)
+  let ol_re = real(ol)
+  let ol_im = imag(ol)
+  let count = count + 1
+  set file = "ac_up$&count"
+  wrdata {$file}.dat ol_re ol_im
+  echo "{$file}.dat $level up $mode" >> points.txt
+end
+
+* downward, state carried from the point above
+foreach level 0.92 0.90 0.88 0.86 0.84 0.82 0.80 0.78 0.76 0.74 0.72
+  alterparam icm = $level
+  alterparam nsn = $state_n
+  alterparam nsp = $state_p
+  reset
+  op
+  let high_n = v(n_sel) > 0.5*v(vdd)
+  let high_p = v(p_sel) > 0.5*v(vdd)
+  set state_n = "$&high_n"
+  set state_p = "$&high_p"
+  let lp_high = v(lp) > 0.5*v(vdd)
+  set mode = "$&lp_high"
+  echo "icm $level down: n_sel $state_n p_sel $state_p"
+  ac dec 20 10 10g
+  let ol = v(outp) - v(outn)
+  let ol_re = real(ol)
+  let ol_im = imag(ol)
+  let count = count + 1
+  set file = "ac_down$&count"
+  wrdata {$file}.dat ol_re ol_im
+  echo "{$file}.dat $level down $mode" >> points.txt
+end
+.endc
+.end

@@ -1,0 +1,65 @@
+Logta acends bench
+* ----------------------------------------------------------------------------
+* acends.sp   open loop at the window ends, both cores on
+* ----------------------------------------------------------------------------
+* Hysteresis and comparator offset can keep the NMOS core on down to 0.75 V
+* and the PMOS core on up to 0.86 V. The references are moved 15 mV past
+* these points, so the detector itself holds the window state where the ac
+* sweep never takes either core.
+.param lp=1 icm=0.75 nsn=1 nsp=1
+.include circuit/ncore.sp
+.include circuit/pcore.sp
+.include circuit/ncmfb.sp
+.include circuit/pcmfb.sp
+.include circuit/bias.sp
+.include circuit/cmp.sp
+.include circuit/select.sp
+.include bench/open_loop.sp
+
+.control
+set wr_singlescale
+set wr_vecnames
+save outp outn n_sel p_sel lp vdd
+echo "" > points.txt
+
+* NMOS core at its low end
+alterparam icm = 0.75
+reset
+alter vrefn dc = 0.735
+op
+print v(n_sel) v(p_sel)
+let window = (v(n_sel) > 0.5*v(vdd)) & (v(p_sel) > 0.5*v(vdd))
+set inside = "$&window"
+let lp_high = v(lp) > 0.5*v(vdd)
+set mode = "$&lp_high"
+ac dec 20 10 10g
+let ol = v(outp) - v(outn)
+let ol_re = real(ol)
+let ol_im = imag(ol)
+wrdata acend_low.dat ol_re ol_im
+if $inside
+  echo "acend_low.dat 0.75 window $mode" >> points.txt
+else
+  echo "acends: detector not in the window state at 0.75 V, point left out"
+end
+
+* PMOS core at its high end
+alterparam icm = 0.86
+reset
+alter vrefp dc = 0.875
+op
+print v(n_sel) v(p_sel)
+let window = (v(n_sel) > 0.5*v(vdd)) & (v(p_sel) > 0.5*v(vdd))
+set inside = "$&window"
+ac dec 20 10 10g
+let ol = v(outp) - v(outn)
+let ol_re = real(ol)
+let ol_im = imag(ol)
+wrdata acend_high.dat ol_re ol_im
+if $inside
+  echo "acend_high.dat 0.86 window $mode" >> points.txt
+else
+  echo "acends: detector not in the window state at 0.86 V, point left out"
+end
+.endc
+.end

@@ -1,0 +1,24 @@
+Logta noise bench
+* ----------------------------------------------------------------------------
+* noise.sp   input-referred noise, 1 kHz to 10 MHz
+* ----------------------------------------------------------------------------
+.param lp=1 icm=0.80 nsn=1 nsp=1
+.include circuit/ncore.sp
+.include circuit/pcore.sp
+.include circuit/ncmfb.sp
+.include circuit/pcmfb.sp
+.include circuit/bias.sp
+.include circuit/cmp.sp
+.include circuit/select.sp
+.include bench/open_loop.sp
+
+.control
+save outp outn n_sel p_sel
+op
+print v(n_sel) v(p_sel)
+noise v(outp,outn) vac dec 20 1k 10meg
+setplot noise2
+let noise_uvrms = inoise_total*1e6
+echo "noise_uvrms = $&noise_uvrms"
+.endc
+.end

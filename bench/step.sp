@@ -1,0 +1,90 @@
+Logta step bench
+* ----------------------------------------------------------------------------
+* step.sp   closed-loop settling across both thresholds
+* ----------------------------------------------------------------------------
+* The source common mode steps from 0.60 to 1.00 V and back with a 0.2 V
+* differential step, so each edge hands the amplifier from one core to the
+* other. The loop gain of the same network is taken by Middlebrook's double
+* injection at three source common modes.
+.param lp=1 cf_side=10 nsn=0 nsp=1 src_cm=0.60
+.include circuit/ncore.sp
+.include circuit/pcore.sp
+.include circuit/ncmfb.sp
+.include circuit/pcmfb.sp
+.include circuit/bias.sp
+.include circuit/cmp.sp
+.include circuit/select.sp
+.include bench/closed_loop.sp
+
+* supplies and references
+Vdd     vdd    0      {vdd}
+Vss     vss    0      0
+Vocm    vocm   0      0.84
+Vrefn   vrefn  0      0.775
+Vrefp   vrefp  0      0.830
+Ibias   vdd    ibias  10u
+Vlp     lp     0      {lp*vdd}
+
+* source: 2 ns edges at 500 ns and 1500 ns
+Vscm    scm    0      dc {src_cm}  pwl(0 0.60 500n 0.60 502n 1.00 1500n 1.00 1502n 0.60)
+Vsd     sd     0      dc 0         pwl(0 -0.1 500n -0.1 502n 0.1 1500n 0.1 1502n -0.1)
+Bsrcp   src_p  0      v = v(scm) + 0.5*v(sd)
+Bsrcn   src_n  0      v = v(scm) - 0.5*v(sd)
+
+.nodeset v(n_sel)={nsn*vdd} v(p_sel)={nsp*vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save outp outn n_sel p_sel lp vdd inp inn net_p net_n vinjp#branch vinjn#branch
+
+* settling
+tran 0.2n 2500n 0 0.5n
+let outd = v(outp) - v(outn)
+wrdata step.dat outd
+
+* loop gain below, inside and above the window
+echo "" > loop_points.txt
+foreach point 1 2 3
+  if $point = 1
+    alterparam src_cm = 0.60
+    alterparam nsn = 0
+    alterparam nsp = 1
+  end
+  if $point = 2
+    alterparam src_cm = 0.80
+    alterparam nsn = 1
+    alterparam nsp = 1
+  end
+  if $point = 3
+    alterparam src_cm = 1.00
+    alterparam nsn = 1
+    alterparam nsp = 0
+  end
+  reset
+  alter vinjp ac = 0.5
+  alter vinjn ac = -0.5
+  op
+  let icm = (v(inp) + v(inn))/2
+  let lp_high = v(lp) > 0.5*v(vdd)
+  set mode = "$&lp_high"
+  set level = "$&icm"
+  ac dec 20 10 10g
+  let tv = -(v(net_p) - v(net_n))/(v(inp) - v(inn))
+  let tv_re = real(tv)
+  let tv_im = imag(tv)
+  wrdata loop{$point}_v.dat tv_re tv_im
+  alter vinjp ac = 0
+  alter vinjn ac = 0
+  alter iinjp ac = 0.5
+  alter iinjn ac = -0.5
+  ac dec 20 10 10g
+  let feedback = i(vinjp) - i(vinjn)
+  let ti = feedback/(1 - feedback)
+  let ti_re = real(ti)
+  let ti_im = imag(ti)
+  wrdata loop{$point}_i.dat ti_re ti_im
+  echo "loop$point $level point$point $mode" >> loop_points.txt
+end
+.endc
+.end
