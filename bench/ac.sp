@@ -28,14 +28,14 @@ foreach level 0.72 0.74 0.76 0.78 0.80 0.82 0.84 0.86 0.88 0.90 0.92
   alterparam nsp = $state_p
   reset
   op
-  let high_n = v(n_sel) > 0.5*v(vdd)
-  let high_p = v(p_sel) > 0.5*v(vdd)
+  let high_n = floor(v(n_sel)/v(vdd) + 0.5)
+  let high_p = floor(v(p_sel)/v(vdd) + 0.5)
   set state_n = "$&high_n"
   set state_p = "$&high_p"
-  let lp_high = v(lp) > 0.5*v(vdd)
+  let lp_high = floor(v(lp)/v(vdd) + 0.5)
   set mode = "$&lp_high"
   echo "icm $level up: n_sel $state_n p_sel $state_p"
-  ac dec 20 10 10g
+  ac dec 10 100 1g
   let ol = v(outp) - v(outn)
   let ol_re = real(ol)
   let ol_im = imag(ol)
@@ -52,14 +52,14 @@ foreach level 0.92 0.90 0.88 0.86 0.84 0.82 0.80 0.78 0.76 0.74 0.72
   alterparam nsp = $state_p
   reset
   op
-  let high_n = v(n_sel) > 0.5*v(vdd)
-  let high_p = v(p_sel) > 0.5*v(vdd)
+  let high_n = floor(v(n_sel)/v(vdd) + 0.5)
+  let high_p = floor(v(p_sel)/v(vdd) + 0.5)
   set state_n = "$&high_n"
   set state_p = "$&high_p"
-  let lp_high = v(lp) > 0.5*v(vdd)
+  let lp_high = floor(v(lp)/v(vdd) + 0.5)
   set mode = "$&lp_high"
   echo "icm $level down: n_sel $state_n p_sel $state_p"
-  ac dec 20 10 10g
+  ac dec 10 100 1g
   let ol = v(outp) - v(outn)
   let ol_re = real(ol)
   let ol_im = imag(ol)

@@ -28,11 +28,11 @@ reset
 alter vrefn dc = 0.735
 op
 print v(n_sel) v(p_sel)
-let window = (v(n_sel) > 0.5*v(vdd)) & (v(p_sel) > 0.5*v(vdd))
+let window = floor(v(n_sel)/v(vdd) + 0.5)*floor(v(p_sel)/v(vdd) + 0.5)
 set inside = "$&window"
-let lp_high = v(lp) > 0.5*v(vdd)
+let lp_high = floor(v(lp)/v(vdd) + 0.5)
 set mode = "$&lp_high"
-ac dec 20 10 10g
+ac dec 10 100 1g
 let ol = v(outp) - v(outn)
 let ol_re = real(ol)
 let ol_im = imag(ol)
@@ -49,9 +49,9 @@ reset
 alter vrefp dc = 0.875
 op
 print v(n_sel) v(p_sel)
-let window = (v(n_sel) > 0.5*v(vdd)) & (v(p_sel) > 0.5*v(vdd))
+let window = floor(v(n_sel)/v(vdd) + 0.5)*floor(v(p_sel)/v(vdd) + 0.5)
 set inside = "$&window"
-ac dec 20 10 10g
+ac dec 10 100 1g
 let ol = v(outp) - v(outn)
 let ol_re = real(ol)
 let ol_im = imag(ol)

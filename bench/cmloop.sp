@@ -2,8 +2,10 @@ Logta cmloop bench
 * ----------------------------------------------------------------------------
 * cmloop.sp   common-mode loop gain in each selection region
 * ----------------------------------------------------------------------------
-* The vocm-to-output transfer of a loop whose sense pairs compare the output
-* with vocm is T = L / (1 + L), so L is found without opening the loop.
+* The blocks are wired as in logta and core, except that the core drains
+* (drain_p, drain_n) reach the outputs through 0 V injection sources. Both
+* loops close through the outputs, so a common-mode double injection there
+* (Middlebrook) gives the loop gain of the two loops together.
 .param lp=1 icm=0.74 nsn=0 nsp=1
 .include circuit/ncore.sp
 .include circuit/pcore.sp
@@ -12,65 +14,95 @@ Logta cmloop bench
 .include circuit/bias.sp
 .include circuit/cmp.sp
 .include circuit/select.sp
-.include bench/open_loop.sp
+.include circuit/windet.sp
+
+* supplies and references
+Vdd    vdd    0      {vdd}
+Vss    vss    0      0
+Vocm   vocm   0      0.84
+Vrefn  vrefn  0      0.775
+Vrefp  vrefp  0      0.830
+Ibias  vdd    ibias  10u
+Vlp    lp     0      {lp*vdd}
+
+* input drive, DC-only differential loop as in the ac bench
+Vcm    cm     0      {icm}
+Eloop  loop   0      outp  outn  1
+Lloop  loop   held   1G
+Rheld  held   0      1
+Einp   inp    cm     held  0  -0.5
+Einn   inn    cm     held  0  0.5
+
+* amplifier with its outputs opened for injection
+Xbias    vdd vss ibias vocm
++        nb_tail nb_casn nb_casp nb_load nb_cmtail
++        pb_tail pb_casp pb_casn pb_load pb_cmtail cb_tail  bias
+Xncore   vdd vss inp inn drain_p drain_n nb_tail nb_casn nb_casp nb_load cmn
++        n_en n_en_b n_full n_full_b  ncore
+Xncmfb   vdd vss outp outn vocm cmn nb_cmtail n_full n_full_b  ncmfb
+Xpcore   vdd vss inp inn drain_p drain_n pb_tail pb_casp pb_casn pb_load cmp
++        p_en p_en_b p_full p_full_b  pcore
+Xpcmfb   vdd vss outp outn vocm cmp pb_cmtail p_full p_full_b  pcmfb
+Xwindet  vdd vss inp inn vrefn vrefp cb_tail n_sel p_sel  windet
+Xselect  vdd vss n_sel p_sel lp
++        n_en n_en_b n_full n_full_b p_en p_en_b p_full p_full_b  select
+Cloadp   outp   0    1p
+Cloadn   outn   0    1p
+
+* common-mode injection
+Vinjp    outp   drain_p  dc 0  ac 0
+Vinjn    outn   drain_n  dc 0  ac 0
+Iinjp    0      outp     dc 0  ac 0
+Iinjn    0      outn     dc 0  ac 0
+
+.nodeset v(n_sel)={nsn*vdd} v(p_sel)={nsp*vdd} v(outp)=0.84 v(outn)=0.84
 
 .control
 set wr_singlescale
 set wr_vecnames
-save outp outn n_sel p_sel lp vdd
+save outp outn drain_p drain_n n_sel p_sel lp vdd vinjp#branch vinjn#branch
 echo "" > points.txt
-
-* below, inside and above the window
-alterparam icm = 0.74
-alterparam nsn = 0
-alterparam nsp = 1
-reset
-alter vac ac = 0
-alter vocm ac = 1
-op
-print v(n_sel) v(p_sel)
-let lp_high = v(lp) > 0.5*v(vdd)
-set mode = "$&lp_high"
-ac dec 20 10 10g
-let cm = (v(outp) + v(outn))/2
-let cm_re = real(cm)
-let cm_im = imag(cm)
-wrdata cm_below.dat cm_re cm_im
-echo "cm_below.dat 0.74 below $mode" >> points.txt
-
-alterparam icm = 0.80
-alterparam nsn = 1
-alterparam nsp = 1
-reset
-alter vac ac = 0
-alter vocm ac = 1
-op
-print v(n_sel) v(p_sel)
-let lp_high = v(lp) > 0.5*v(vdd)
-set mode = "$&lp_high"
-ac dec 20 10 10g
-let cm = (v(outp) + v(outn))/2
-let cm_re = real(cm)
-let cm_im = imag(cm)
-wrdata cm_window.dat cm_re cm_im
-echo "cm_window.dat 0.80 window $mode" >> points.txt
-
-alterparam icm = 0.90
-alterparam nsn = 1
-alterparam nsp = 0
-reset
-alter vac ac = 0
-alter vocm ac = 1
-op
-print v(n_sel) v(p_sel)
-let lp_high = v(lp) > 0.5*v(vdd)
-set mode = "$&lp_high"
-ac dec 20 10 10g
-let cm = (v(outp) + v(outn))/2
-let cm_re = real(cm)
-let cm_im = imag(cm)
-wrdata cm_above.dat cm_re cm_im
-echo "cm_above.dat 0.90 above $mode" >> points.txt
-
+foreach region 1 2 3
+  if $region = 1
+    alterparam icm = 0.74
+    alterparam nsn = 0
+    alterparam nsp = 1
+  end
+  if $region = 2
+    alterparam icm = 0.80
+    alterparam nsn = 1
+    alterparam nsp = 1
+  end
+  if $region = 3
+    alterparam icm = 0.90
+    alterparam nsn = 1
+    alterparam nsp = 0
+  end
+  reset
+  op
+  print v(n_sel) v(p_sel)
+  let lp_high = floor(v(lp)/v(vdd) + 0.5)
+  let level = (v(inp) + v(inn))/2
+  set mode = "$&lp_high"
+  set icm_level = "$&level"
+  alter vinjp ac = 1
+  alter vinjn ac = 1
+  ac dec 10 100 1g
+  let tv = -(v(drain_p) + v(drain_n))/(v(outp) + v(outn))
+  let tv_re = real(tv)
+  let tv_im = imag(tv)
+  wrdata cm{$region}_v.dat tv_re tv_im
+  alter vinjp ac = 0
+  alter vinjn ac = 0
+  alter iinjp ac = 1
+  alter iinjn ac = 1
+  ac dec 10 100 1g
+  let feedback = i(vinjp) + i(vinjn)
+  let ti = feedback/(2 - feedback)
+  let ti_re = real(ti)
+  let ti_im = imag(ti)
+  wrdata cm{$region}_i.dat ti_re ti_im
+  echo "cm$region $icm_level region$region $mode" >> points.txt
+end
 .endc
 .end

@@ -13,7 +13,6 @@ Logta noise bench
 .include bench/open_loop.sp
 
 .control
-save outp outn n_sel p_sel
 op
 print v(n_sel) v(p_sel)
 noise v(outp,outn) vac dec 20 1k 10meg

@@ -35,4 +35,4 @@ Cloadp outp   0      1p
 Cloadn outn   0      1p
 
 * detector state from the sweep direction
-.nodeset v(n_sel)={nsn*vdd} v(p_sel)={nsp*vdd}
+.nodeset v(n_sel)={nsn*vdd} v(p_sel)={nsp*vdd} v(outp)=0.84 v(outn)=0.84

@@ -21,7 +21,7 @@ foreach mode 1 0
   reset
   op
   print v(n_sel) v(p_sel)
-  ac dec 20 10 10g
+  ac dec 10 100 1g
   let ol = v(outp) - v(outn)
   let ol_re = real(ol)
   let ol_im = imag(ol)

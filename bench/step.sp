@@ -6,7 +6,7 @@ Logta step bench
 * differential step, so each edge hands the amplifier from one core to the
 * other. The loop gain of the same network is taken by Middlebrook's double
 * injection at three source common modes.
-.param lp=1 cf_side=10 nsn=0 nsp=1 src_cm=0.60
+.param lp=1 cf_side=10 nsn=0 nsp=1 src_cm=0.60 src_d=-0.1
 .include circuit/ncore.sp
 .include circuit/pcore.sp
 .include circuit/ncmfb.sp
@@ -26,8 +26,12 @@ Ibias   vdd    ibias  10u
 Vlp     lp     0      {lp*vdd}
 
 * source: 2 ns edges at 500 ns and 1500 ns
-Vscm    scm    0      dc {src_cm}  pwl(0 0.60 500n 0.60 502n 1.00 1500n 1.00 1502n 0.60)
-Vsd     sd     0      dc 0         pwl(0 -0.1 500n -0.1 502n 0.1 1500n 0.1 1502n -0.1)
+* Each level is a constant plus a step that starts at zero, so the operating
+* points of the loop-gain runs follow src_cm and src_d alone.
+Vscm    scm    scm_x  {src_cm}
+Vscm_s  scm_x  0      pwl(0 0 500n 0 502n 0.40 1500n 0.40 1502n 0)
+Vsd     sd     sd_x   {src_d}
+Vsd_s   sd_x   0      pwl(0 0 500n 0 502n 0.2 1500n 0.2 1502n 0)
 Bsrcp   src_p  0      v = v(scm) + 0.5*v(sd)
 Bsrcn   src_n  0      v = v(scm) - 0.5*v(sd)
 
@@ -48,16 +52,19 @@ echo "" > loop_points.txt
 foreach point 1 2 3
   if $point = 1
     alterparam src_cm = 0.60
+    alterparam src_d = 0
     alterparam nsn = 0
     alterparam nsp = 1
   end
   if $point = 2
     alterparam src_cm = 0.80
+    alterparam src_d = 0
     alterparam nsn = 1
     alterparam nsp = 1
   end
   if $point = 3
     alterparam src_cm = 1.00
+    alterparam src_d = 0
     alterparam nsn = 1
     alterparam nsp = 0
   end
@@ -66,7 +73,7 @@ foreach point 1 2 3
   alter vinjn ac = -0.5
   op
   let icm = (v(inp) + v(inn))/2
-  let lp_high = v(lp) > 0.5*v(vdd)
+  let lp_high = floor(v(lp)/v(vdd) + 0.5)
   set mode = "$&lp_high"
   set level = "$&icm"
   ac dec 20 10 10g

@@ -106,13 +106,6 @@ def loop_figures(freq, loop):
     }
 
 
-def loop_from_closed(closed):
-    """Loop gain L from the closed-loop ratio T = L / (1 + L)."""
-    if np.any(np.abs(1 - closed) < 1e-12):
-        raise MeasureError("closed-loop ratio is exactly one, loop gain undefined")
-    return closed / (1 - closed)
-
-
 def double_injection(voltage_ratio, current_ratio):
     """Middlebrook's loop gain from the voltage and current injection ratios."""
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
@@ -230,14 +223,23 @@ def post_speed(args):
     emit("ugf_ratio", ugf[0] / ugf[1])
 
 
+def injected_loop(folder, stem):
+    voltage = read_wrdata(os.path.join(folder, f"{stem}_v.dat"), ["frequency", "tv_re", "tv_im"])
+    current = read_wrdata(os.path.join(folder, f"{stem}_i.dat"), ["frequency", "ti_re", "ti_im"])
+    if not np.array_equal(voltage["frequency"], current["frequency"]):
+        raise MeasureError(f"{stem}: injection runs have different frequency grids")
+    loop = double_injection(complex_column(voltage, "tv"), complex_column(current, "ti"))
+    return voltage["frequency"], loop
+
+
 def post_cmloop(args):
-    """Common-mode loop gain from the vocm-to-output transfer T = L / (1 + L)."""
+    """Common-mode loop gain by double injection at the outputs."""
     folder = run_dir(args)
     points = read_points(folder, args.points)
-    for file, icm, direction, lp in points:
-        table = read_wrdata(os.path.join(folder, file), ["frequency", "cm_re", "cm_im"])
-        loop = loop_from_closed(complex_column(table, "cm"))
-        result = loop_figures(table["frequency"], loop)
+    if args.expect and len(points) != args.expect:
+        raise MeasureError(f"{len(points)} regions, the bench has {args.expect}")
+    for stem, icm, region, lp in points:
+        result = loop_figures(*injected_loop(folder, stem))
         print(f"# icm {icm:.3f} lp {lp}: cm loop {result['gain_db']:.1f} dB, "
               f"ugf {result['ugf_hz'] / 1e6:.2f} MHz, pm {result['pm_deg']:.1f} deg")
         emit("pm_deg", result["pm_deg"])
@@ -258,12 +260,7 @@ def post_step(args):
     if not args.loop:
         return
     for stem, icm, tag, lp in read_points(folder, "loop_points.txt"):
-        voltage = read_wrdata(os.path.join(folder, f"{stem}_v.dat"), ["frequency", "tv_re", "tv_im"])
-        current = read_wrdata(os.path.join(folder, f"{stem}_i.dat"), ["frequency", "ti_re", "ti_im"])
-        if not np.array_equal(voltage["frequency"], current["frequency"]):
-            raise MeasureError(f"{stem}: injection runs have different frequency grids")
-        loop = double_injection(complex_column(voltage, "tv"), complex_column(current, "ti"))
-        result = loop_figures(voltage["frequency"], loop)
+        result = loop_figures(*injected_loop(folder, stem))
         print(f"# feedback loop at icm {icm:.3f}: {result['gain_db']:.1f} dB, "
               f"ugf {result['ugf_hz'] / 1e6:.2f} MHz, pm {result['pm_deg']:.1f} deg")
         emit("loop_pm_deg", result["pm_deg"])

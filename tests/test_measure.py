@@ -66,7 +66,7 @@ class Simulated(unittest.TestCase):
 
     def loop(self, deck, stem, replace=None):
         simulate(deck, self.folder, replace)
-        name = {"two_pole.sp": "two_pole.dat", "swapped.sp": "swapped.dat", "closed.sp": "closed.dat"}[deck]
+        name = {"two_pole.sp": "two_pole.dat", "swapped.sp": "swapped.dat"}[deck]
         table = measure.read_wrdata(os.path.join(self.folder, name))
         return table["frequency"], measure.complex_column(table, stem)
 
@@ -94,13 +94,6 @@ class FrequencyResponse(Simulated):
         freq, loop = self.loop("swapped.sp", "ol")
         with self.assertRaises(measure.MeasureError):
             measure.loop_figures(freq, loop)
-
-    def test_loop_from_closed_loop(self):
-        freq, closed = self.loop("closed.sp", "cm", {"p2=50meg": "p2=8meg"})
-        result = measure.loop_figures(freq, measure.loop_from_closed(closed))
-        unity, margin = two_pole_unity(1000, 10e3, 8e6)
-        self.assertLess(abs(result["ugf_hz"] / unity - 1), 0.005)
-        self.assertLess(abs(result["pm_deg"] - margin), 0.2)
 
     def test_double_injection(self):
         simulate("injection.sp", self.folder)
