@@ -54,7 +54,9 @@ def check(folder):
     rail = table["v(vdd)"]
     icm = (table["v(inp)"] + table["v(inn)"]) / 2
     ocm = (table["v(outp)"] + table["v(outn)"]) / 2
-    outd = table["v(outp)"] - table["v(outn)"]
+    # The output on each feedback resistor's side inverts the source on that
+    # side, so the inverting gain is taken as (outn - outp) / (src_p - src_n).
+    outd = table["v(outn)"] - table["v(outp)"]
     srcd = table["v(src_p)"] - table["v(src_n)"]
     logic = {name: (table[key] > 0.5 * rail).astype(int) for name, key in
              (("n_sel", "v(n_sel)"), ("p_sel", "v(p_sel)"), ("n_en", "n_en"), ("n_full", "n_full"),
