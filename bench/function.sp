@@ -32,6 +32,10 @@ Vsd     sd     0      pulse(-0.01 0.01 11u 2n 2n 2u 4u)
 Bsrcp   src_p  0      v = v(scm) + 0.5*v(sd)
 Bsrcn   src_n  0      v = v(scm) - 0.5*v(sd)
 
+* Gear integration, because the trapezoidal rule rings on the supply
+* current through the large bias reservoirs.
+.option method=gear
+
 .control
 set wr_singlescale
 set wr_vecnames

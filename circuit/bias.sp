@@ -150,8 +150,8 @@ Cw_pb_cmtail    pb_cmtail  vss        5f            ; wire estimate
 * nref mirror
 * ============================================================================
 * Eight copies of the reference diode in series give an eighth of its current
-* and track it across corners. A single narrow device drifted from -23 % to
-* +14 % through width effects.
+* and track it across corners. A single narrow device would drift by about
+* 20 % over corners through narrow-width effects.
 XMsink1     cb_tail  nref     sink1    vss      sky130_fd_pr__nfet_01v8_lvt  w=5    l=1   ad=1.45  as=1.45  pd=10.58 ps=10.58 ; XMref unit, 1.1 uA
 XMsink2     sink1    nref     sink2    vss      sky130_fd_pr__nfet_01v8_lvt  w=5    l=1   ad=1.45  as=1.45  pd=10.58 ps=10.58 ; XMref unit
 XMsink3     sink2    nref     sink3    vss      sky130_fd_pr__nfet_01v8_lvt  w=5    l=1   ad=1.45  as=1.45  pd=10.58 ps=10.58 ; XMref unit

@@ -1,13 +1,52 @@
 * ----------------------------------------------------------------------------
 * windet.sp   input common-mode window detector
 * ----------------------------------------------------------------------------
+
+* ============================================================================
+* deglitch filter
+* ============================================================================
+* A hand-over kicks the input common mode for a few nanoseconds (pair channel
+* charge and the output common-mode step through the feedback capacitors),
+* and a raw comparator can follow the kick back. A starved inverter ramps a
+* small MIM capacitor and a Schmitt trigger restores the edge, so a decision
+* passes only after it has held for about 50 ns.
+.subckt deglitch vdd vss in pbias nbias out
+XMsrcp      src_p    pbias    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 0.56 uA, half a cb_tail finger
+XMswp       ramp     in       src_p    vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; switch only
+XMswn       ramp     in       src_n    vss      sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; switch only
+XMsrcn      src_n    nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 0.56 uA, equal to the pull-up
+XCramp      ramp     vss      sky130_fd_pr__cap_mim_m3_1  w=4  l=4                                             ; 33 fF, 50 ns to mid-rail
+
+* schmitt trigger
+XMschp1     sch_p    ramp     vdd      vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; logic
+XMschp2     held_b   ramp     sch_p    vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; logic
+XMschn2     held_b   ramp     sch_n    vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  ; logic
+XMschn1     sch_n    ramp     vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  ; logic
+XMschfp     sch_p    held_b   vss      vdd      sky130_fd_pr__pfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  ; sets the lower trip
+XMschfn     sch_n    held_b   vdd      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  ; sets the upper trip
+
+* restore polarity
+XMoutp      held     held_b   vdd      vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; logic
+XMoutn      held     held_b   vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  ; logic
+XMout2p     out      held     vdd      vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; logic
+XMout2n     out      held     vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  ; logic
+.ends deglitch
+
 .subckt windet vdd vss inp inn vrefn vrefp cb_tail n_sel p_sel
 
 * ============================================================================
 * comparators
 * ============================================================================
-Xabove_n    vdd      vss      inp      inn      vrefn    cb_tail  above_n  cmp
-Xabove_p    vdd      vss      inp      inn      vrefp    cb_tail  above_p  cmp
+Xabove_n    vdd      vss      inp      inn      vrefn    cb_tail  raw_n    cmp
+Xabove_p    vdd      vss      inp      inn      vrefp    cb_tail  raw_p    cmp
+
+* ============================================================================
+* deglitch filters
+* ============================================================================
+XMfiltsrc   filt_n   cb_tail  vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 0.56 uA
+XMfiltdio   filt_n   filt_n   vss      vss      sky130_fd_pr__nfet_01v8      w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; pull-down line for both filters
+Xfilter_n   vdd      vss      raw_n    cb_tail  filt_n   above_n  deglitch
+Xfilter_p   vdd      vss      raw_p    cb_tail  filt_n   above_p  deglitch
 
 * ============================================================================
 * output buffers

@@ -23,6 +23,7 @@ CURRENT_LIMIT = 0.20   # window supply current against outside, LP high
 TOGGLE_START = 11e-6   # first edge of the differential square wave
 TOGGLE_PERIOD = 2e-6
 EXCURSION_SPAN = 1e-6  # output common mode watched after each hand-over
+CURRENT_SPAN = 200e-9  # supply current averaged before each checkpoint
 
 
 def expected_lines(icm, lp):
@@ -104,7 +105,8 @@ def check(folder):
             previous = here
             if lp and want is not None:
                 region = "window" if want[0] and want[2] else "outside"
-                currents[region].append((at, level, sample(time, table["supply"], at)))
+                span = (time >= at - CURRENT_SPAN) & (time <= at)
+                currents[region].append((at, level, float(np.mean(table["supply"][span]))))
 
         for line in ("n_sel", "p_sel"):
             edges, _ = transitions(time, logic[line], start, stop)
