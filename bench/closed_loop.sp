@@ -10,7 +10,9 @@
 * feedback network
 * 200 kOhm res_high_po (w 1 um, l 615 um) and a MIM capacitor across each
 * feedback resistor equal to the amplifier input capacitance, so the loop
-* factor stays one half at every frequency.
+* factor stays one half at every frequency. The input measured 0.19 to
+* 0.22 pF per side at tt from 0.72 to 0.92 V (1 to 3 MHz), so cf_side is
+* 10 um (0.21 pF).
 XRinp   src_p  net_p  vss  sky130_fd_pr__res_high_po  w=1  l=615
 XRinn   src_n  net_n  vss  sky130_fd_pr__res_high_po  w=1  l=615
 XRfbp   outn   net_p  vss  sky130_fd_pr__res_high_po  w=1  l=615

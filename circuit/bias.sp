@@ -5,10 +5,14 @@
 + nb_tail nb_casn nb_casp nb_load nb_cmtail
 + pb_tail pb_casp pb_casn pb_load pb_cmtail cb_tail
 
-* reference
-XMref   ibias  ibias  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45 as=1.45 pd=10.58 ps=10.58  ; 10 uA, mirror master for every line
+* ============================================================================
+* reference and line groups
+* ============================================================================
+* Every line is mirrored from this one diode. The groups below draw 5.2 uA
+* (NMOS core), 5.1 uA (PMOS core) and 1.1 uA (comparators) at tt, so the
+* block takes 21.4 uA from vdd with the input.
+XMref     ibias  ibias  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45 as=1.45 pd=10.58 ps=10.58  ; 10 uA at gm/Id near 15
 
-* line groups
 Xlines_n  vdd vss ibias vocm nb_tail nb_casn nb_casp nb_load nb_cmtail  bias_n
 Xlines_p  vdd vss ibias vocm pb_tail pb_casp pb_casn pb_load pb_cmtail  bias_p
 Xlines_c  vdd vss ibias cb_tail                                        bias_c

@@ -174,6 +174,17 @@ def run_dir(args):
     return folder
 
 
+def check_operating_point(folder):
+    """Refuse a run whose operating point fell back to a transient one."""
+    path = os.path.join(folder, "run.log")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: simulator log missing")
+    with open(path, errors="replace") as handle:
+        text = handle.read()
+    if "Transient op started" in text:
+        raise MeasureError("an operating point fell back to a transient one, so the DC loop never closed")
+
+
 def read_points(folder, name):
     path = os.path.join(folder, name)
     if not os.path.isfile(path):
@@ -196,9 +207,14 @@ def emit(name, value, fmt="{:.4g}"):
     print(f"{name} = {fmt.format(value)}")
 
 
+def post_oplog(args):
+    check_operating_point(run_dir(args))
+
+
 def post_ac(args):
     """Open-loop sweep: one file per input common-mode point."""
     folder = run_dir(args)
+    check_operating_point(folder)
     points = read_points(folder, args.points)
     if args.expect and len(points) != args.expect:
         raise MeasureError(f"{len(points)} points, the sweep has {args.expect}")
@@ -215,6 +231,7 @@ def post_ac(args):
 
 def post_speed(args):
     folder = run_dir(args)
+    check_operating_point(folder)
     ugf = {}
     for lp in (1, 0):
         table = read_wrdata(os.path.join(folder, f"speed_lp{lp}.dat"), ["frequency", "ol_re", "ol_im"])
@@ -235,6 +252,7 @@ def injected_loop(folder, stem):
 def post_cmloop(args):
     """Common-mode loop gain by double injection at the outputs."""
     folder = run_dir(args)
+    check_operating_point(folder)
     points = read_points(folder, args.points)
     if args.expect and len(points) != args.expect:
         raise MeasureError(f"{len(points)} regions, the bench has {args.expect}")
@@ -248,6 +266,7 @@ def post_cmloop(args):
 
 def post_step(args):
     folder = run_dir(args)
+    check_operating_point(folder)
     table = read_wrdata(os.path.join(folder, "step.dat"), ["time", "outd"])
     edges = [float(edge) for edge in args.edges.split(",")]
     stops = edges[1:] + [table["time"][-1]]
@@ -268,7 +287,7 @@ def post_step(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=["ac", "speed", "cmloop", "step"])
+    parser.add_argument("bench", choices=["ac", "speed", "cmloop", "step", "oplog"])
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--points", default="points.txt")
     parser.add_argument("--expect", type=int, default=0, help="number of points the sweep must have")
@@ -276,7 +295,7 @@ def main(argv=None):
     parser.add_argument("--tolerance", type=float, default=0.005)
     parser.add_argument("--loop", action="store_true", help="require the loop-gain injection runs")
     args = parser.parse_args(argv)
-    handlers = {"ac": post_ac, "speed": post_speed, "cmloop": post_cmloop, "step": post_step}
+    handlers = {"ac": post_ac, "speed": post_speed, "cmloop": post_cmloop, "step": post_step, "oplog": post_oplog}
     try:
         handlers[args.bench](args)
     except MeasureError as error:

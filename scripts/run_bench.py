@@ -71,6 +71,9 @@ def main(argv=None):
         raise SystemExit(f"run_bench.py: {bench['deck']} has no .end line")
     body = [line for line in body if line.strip().lower() != ".end"]
     params = [f".param {item}" for item in args.param]
+    options = config.get("spice", {}).get("options", "")
+    if options:
+        body = [f".option {options}"] + body
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(title + "\n" + kit_header(args.corner, args.vdd, args.temp) + "\n".join(body + params) + "\n.end\n")
 

@@ -143,6 +143,8 @@ class Settling(Simulated):
 
     def test_step_bench_worst_edge(self):
         simulate("settle_swapped.sp", self.folder)
+        with open(os.path.join(self.folder, "run.log"), "w") as handle:
+            handle.write("Note: Dynamic gmin stepping completed\n")
         os.rename(os.path.join(self.folder, "step_swapped.dat"), os.path.join(self.folder, "step.dat"))
         output = run_cli(["step", "--dir", self.folder, "--edges", "100e-9,1100e-9"])
         values = figures(output, "settle_ns")
@@ -222,7 +224,12 @@ class Garbled(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.loop_figures(table["frequency"][keep], measure.complex_column(table, "ol")[keep])
 
+    def write_log(self, text="Note: Dynamic gmin stepping completed\n"):
+        with open(os.path.join(self.folder, "run.log"), "w") as handle:
+            handle.write(text)
+
     def test_cli_missing_point_gives_no_figure(self):
+        self.write_log()
         with open(os.path.join(self.folder, "points.txt"), "w") as handle:
             handle.write("two_pole.dat 0.72 up 1\nabsent.dat 0.74 up 1\n")
         result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "measure.py"), "ac",
@@ -230,7 +237,24 @@ class Garbled(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
         self.assertEqual(len(figures(result.stdout, "gain_db")), 1)
 
+    def test_cli_transient_operating_point_raises(self):
+        self.write_log("Warning: source stepping failed\nNote: Transient op started\n")
+        with open(os.path.join(self.folder, "points.txt"), "w") as handle:
+            handle.write("two_pole.dat 0.72 up 1\n")
+        result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "measure.py"), "ac",
+                                 "--dir", self.folder], capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(figures(result.stdout, "gain_db"), [])
+
+    def test_cli_missing_log_raises(self):
+        with open(os.path.join(self.folder, "points.txt"), "w") as handle:
+            handle.write("two_pole.dat 0.72 up 1\n")
+        result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "measure.py"), "ac",
+                                 "--dir", self.folder], capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+
     def test_cli_short_sweep_raises(self):
+        self.write_log()
         with open(os.path.join(self.folder, "points.txt"), "w") as handle:
             handle.write("two_pole.dat 0.72 up 1\n")
         result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "measure.py"), "ac",
