@@ -28,6 +28,9 @@ foreach level 0.72 0.74 0.76 0.78 0.80 0.82 0.84 0.86 0.88 0.90 0.92
   alterparam nsp = $state_p
   reset
   op
+  let nlev = v(n_sel)/v(vdd)
+  let plev = v(p_sel)/v(vdd)
+  echo "$&nlev $&plev" >> states.txt
   let high_n = floor(v(n_sel)/v(vdd) + 0.5)
   let high_p = floor(v(p_sel)/v(vdd) + 0.5)
   set state_n = "$&high_n"
@@ -36,12 +39,12 @@ foreach level 0.72 0.74 0.76 0.78 0.80 0.82 0.84 0.86 0.88 0.90 0.92
   set mode = "$&lp_high"
   echo "icm $level up: n_sel $state_n p_sel $state_p"
   ac dec 10 100 1g
-  let ol = v(outp) - v(outn)
-  let ol_re = real(ol)
-  let ol_im = imag(ol)
+  let cl = v(outp) - v(outn)
+  let cl_re = real(cl)
+  let cl_im = imag(cl)
   let count = count + 1
   set file = "ac_up$&count"
-  wrdata {$file}.dat ol_re ol_im
+  wrdata {$file}.dat cl_re cl_im
   echo "{$file}.dat $level up $mode" >> points.txt
 end
 
@@ -52,6 +55,9 @@ foreach level 0.92 0.90 0.88 0.86 0.84 0.82 0.80 0.78 0.76 0.74 0.72
   alterparam nsp = $state_p
   reset
   op
+  let nlev = v(n_sel)/v(vdd)
+  let plev = v(p_sel)/v(vdd)
+  echo "$&nlev $&plev" >> states.txt
   let high_n = floor(v(n_sel)/v(vdd) + 0.5)
   let high_p = floor(v(p_sel)/v(vdd) + 0.5)
   set state_n = "$&high_n"
@@ -60,12 +66,12 @@ foreach level 0.92 0.90 0.88 0.86 0.84 0.82 0.80 0.78 0.76 0.74 0.72
   set mode = "$&lp_high"
   echo "icm $level down: n_sel $state_n p_sel $state_p"
   ac dec 10 100 1g
-  let ol = v(outp) - v(outn)
-  let ol_re = real(ol)
-  let ol_im = imag(ol)
+  let cl = v(outp) - v(outn)
+  let cl_re = real(cl)
+  let cl_im = imag(cl)
   let count = count + 1
   set file = "ac_down$&count"
-  wrdata {$file}.dat ol_re ol_im
+  wrdata {$file}.dat cl_re cl_im
   echo "{$file}.dat $level down $mode" >> points.txt
 end
 .endc

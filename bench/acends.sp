@@ -27,16 +27,19 @@ alterparam icm = 0.75
 reset
 alter vrefn dc = 0.735
 op
+let nlev = v(n_sel)/v(vdd)
+let plev = v(p_sel)/v(vdd)
+echo "$&nlev $&plev" >> states.txt
 print v(n_sel) v(p_sel)
 let window = floor(v(n_sel)/v(vdd) + 0.5)*floor(v(p_sel)/v(vdd) + 0.5)
 set inside = "$&window"
 let lp_high = floor(v(lp)/v(vdd) + 0.5)
 set mode = "$&lp_high"
 ac dec 10 100 1g
-let ol = v(outp) - v(outn)
-let ol_re = real(ol)
-let ol_im = imag(ol)
-wrdata acend_low.dat ol_re ol_im
+let cl = v(outp) - v(outn)
+let cl_re = real(cl)
+let cl_im = imag(cl)
+wrdata acend_low.dat cl_re cl_im
 if $inside
   echo "acend_low.dat 0.75 window $mode" >> points.txt
 else
@@ -48,14 +51,17 @@ alterparam icm = 0.86
 reset
 alter vrefp dc = 0.875
 op
+let nlev = v(n_sel)/v(vdd)
+let plev = v(p_sel)/v(vdd)
+echo "$&nlev $&plev" >> states.txt
 print v(n_sel) v(p_sel)
 let window = floor(v(n_sel)/v(vdd) + 0.5)*floor(v(p_sel)/v(vdd) + 0.5)
 set inside = "$&window"
 ac dec 10 100 1g
-let ol = v(outp) - v(outn)
-let ol_re = real(ol)
-let ol_im = imag(ol)
-wrdata acend_high.dat ol_re ol_im
+let cl = v(outp) - v(outn)
+let cl_re = real(cl)
+let cl_im = imag(cl)
+wrdata acend_high.dat cl_re cl_im
 if $inside
   echo "acend_high.dat 0.86 window $mode" >> points.txt
 else

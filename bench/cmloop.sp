@@ -25,11 +25,9 @@ Vrefp  vrefp  0      0.830
 Ibias  vdd    ibias  10u
 Vlp    lp     0      {lp*vdd}
 
-* input drive, DC-only differential loop as in the ac bench
+* input drive, unity differential loop as in the ac bench
 Vcm    cm     0      {icm}
-Eloop  loop   0      outp  outn  1
-Lloop  loop   held   1G
-Rheld  held   0      1
+Eloop  held   0      outp  outn  1
 Einp   inp    cm     held  0  -0.5
 Einn   inn    cm     held  0  0.5
 
@@ -55,7 +53,12 @@ Vinjn    outn   drain_n  dc 0  ac 0
 Iinjp    0      outp     dc 0  ac 0
 Iinjn    0      outn     dc 0  ac 0
 
-.nodeset v(n_sel)={nsn*vdd} v(p_sel)={nsp*vdd} v(outp)=0.84 v(outn)=0.84
+.nodeset v(n_sel)={nsn*vdd} v(p_sel)={nsp*vdd}
++ v(xwindet.raw_n)={nsn*vdd} v(xwindet.above_n)={nsn*vdd} v(xwindet.n_sel_b)={(1-nsn)*vdd}
++ v(xwindet.xfilter_n.ramp)={(1-nsn)*vdd} v(xwindet.xfilter_n.held_b)={nsn*vdd} v(xwindet.xfilter_n.held)={(1-nsn)*vdd}
++ v(xwindet.raw_p)={(1-nsp)*vdd} v(xwindet.above_p)={(1-nsp)*vdd}
++ v(xwindet.xfilter_p.ramp)={nsp*vdd} v(xwindet.xfilter_p.held_b)={(1-nsp)*vdd} v(xwindet.xfilter_p.held)={nsp*vdd}
++ v(outp)=0.84 v(outn)=0.84
 
 .control
 set wr_singlescale
@@ -80,6 +83,9 @@ foreach region 1 2 3
   end
   reset
   op
+  let nlev = v(n_sel)/v(vdd)
+  let plev = v(p_sel)/v(vdd)
+  echo "$&nlev $&plev" >> states.txt
   print v(n_sel) v(p_sel)
   let lp_high = floor(v(lp)/v(vdd) + 0.5)
   let level = (v(inp) + v(inn))/2

@@ -14,6 +14,9 @@ Logta noise bench
 
 .control
 op
+let nlev = v(n_sel)/v(vdd)
+let plev = v(p_sel)/v(vdd)
+echo "$&nlev $&plev" >> states.txt
 print v(n_sel) v(p_sel)
 noise v(outp,outn) vac dec 20 1k 10meg
 setplot noise2

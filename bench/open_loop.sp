@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* open_loop.sp   Logta with supplies and a DC-only differential loop
+* open_loop.sp   Logta with supplies and a unity differential loop
 * ----------------------------------------------------------------------------
 * Parameters from the deck: icm (input common mode), nsn and nsp (detector
 * state for .nodeset, 0 or 1), lp.
@@ -17,13 +17,12 @@ Ibias  vdd    ibias  10u
 Vlp    lp     0      {lp*vdd}
 
 * input drive
-* The 1 GH choke passes only DC, so the loop holds the differential output
-* near zero without loading the amplifier at any measured frequency.
+* The differential output is fed straight back to the inputs, so the DC
+* loop holds in any operating-point method. The benches record the closed
+* loop T and recover the open-loop gain as T / (1 - T).
 Vcm    cm     0      {icm}
 Vac    drive  0      dc 0  ac 1
-Eloop  loop   0      outp  outn  1
-Lloop  loop   held   1G
-Rheld  held   0      1
+Eloop  held   0      outp  outn  1
 Einp1  inp    inp_x  drive 0  0.5
 Einp2  inp_x  cm     held  0  -0.5
 Einn1  inn    inn_x  drive 0  -0.5
@@ -35,4 +34,9 @@ Cloadp outp   0      1p
 Cloadn outn   0      1p
 
 * detector state from the sweep direction
-.nodeset v(n_sel)={nsn*vdd} v(p_sel)={nsp*vdd} v(outp)=0.84 v(outn)=0.84
+.nodeset v(n_sel)={nsn*vdd} v(p_sel)={nsp*vdd}
++ v(xdut.xwindet.raw_n)={nsn*vdd} v(xdut.xwindet.above_n)={nsn*vdd} v(xdut.xwindet.n_sel_b)={(1-nsn)*vdd}
++ v(xdut.xwindet.xfilter_n.ramp)={(1-nsn)*vdd} v(xdut.xwindet.xfilter_n.held_b)={nsn*vdd} v(xdut.xwindet.xfilter_n.held)={(1-nsn)*vdd}
++ v(xdut.xwindet.raw_p)={(1-nsp)*vdd} v(xdut.xwindet.above_p)={(1-nsp)*vdd}
++ v(xdut.xwindet.xfilter_p.ramp)={nsp*vdd} v(xdut.xwindet.xfilter_p.held_b)={(1-nsp)*vdd} v(xdut.xwindet.xfilter_p.held)={nsp*vdd}
++ v(outp)=0.84 v(outn)=0.84

@@ -24,6 +24,9 @@ foreach mode 1 0
   meas tran level_n min n_sel from=2u to=4u
   meas tran level_p min p_sel from=2u to=4u
   meas tran rail avg vdd from=2u to=4u
+  let nlev = level_n/rail
+  let plev = level_p/rail
+  echo "$&nlev $&plev" >> states.txt
   let window = floor(level_n/rail + 0.5)*floor(level_p/rail + 0.5)
   if window
     let power_mw = -supply*rail*1000

@@ -36,6 +36,10 @@ Bsrcp   src_p  0      v = v(scm) + 0.5*v(sd)
 Bsrcn   src_n  0      v = v(scm) - 0.5*v(sd)
 
 .nodeset v(n_sel)={nsn*vdd} v(p_sel)={nsp*vdd}
++ v(xdut.xwindet.raw_n)={nsn*vdd} v(xdut.xwindet.above_n)={nsn*vdd} v(xdut.xwindet.n_sel_b)={(1-nsn)*vdd}
++ v(xdut.xwindet.xfilter_n.ramp)={(1-nsn)*vdd} v(xdut.xwindet.xfilter_n.held_b)={nsn*vdd} v(xdut.xwindet.xfilter_n.held)={(1-nsn)*vdd}
++ v(xdut.xwindet.raw_p)={(1-nsp)*vdd} v(xdut.xwindet.above_p)={(1-nsp)*vdd}
++ v(xdut.xwindet.xfilter_p.ramp)={nsp*vdd} v(xdut.xwindet.xfilter_p.held_b)={(1-nsp)*vdd} v(xdut.xwindet.xfilter_p.held)={nsp*vdd}
 
 .control
 set wr_singlescale
@@ -44,6 +48,9 @@ save outp outn n_sel p_sel lp vdd inp inn net_p net_n vinjp#branch vinjn#branch
 
 * settling
 tran 0.2n 2500n 0 0.5n
+let nlev = v(n_sel)[0]/v(vdd)[0]
+let plev = v(p_sel)[0]/v(vdd)[0]
+echo "$&nlev $&plev" >> states.txt
 let outd = v(outp) - v(outn)
 wrdata step.dat outd
 
@@ -72,6 +79,9 @@ foreach point 1 2 3
   alter vinjp ac = 0.5
   alter vinjn ac = -0.5
   op
+  let nlev = v(n_sel)/v(vdd)
+  let plev = v(p_sel)/v(vdd)
+  echo "$&nlev $&plev" >> states.txt
   let icm = (v(inp) + v(inn))/2
   let lp_high = floor(v(lp)/v(vdd) + 0.5)
   set mode = "$&lp_high"

@@ -106,6 +106,13 @@ def loop_figures(freq, loop):
     }
 
 
+def open_from_unity(closed):
+    """Open-loop gain A from the unity-feedback ratio T = A / (1 + A)."""
+    if np.any(np.abs(1 - closed) < 1e-15):
+        raise MeasureError("closed-loop ratio is exactly one, open-loop gain undefined")
+    return closed / (1 - closed)
+
+
 def double_injection(voltage_ratio, current_ratio):
     """Middlebrook's loop gain from the voltage and current injection ratios."""
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
@@ -174,15 +181,34 @@ def run_dir(args):
     return folder
 
 
-def check_operating_point(folder):
-    """Refuse a run whose operating point fell back to a transient one."""
-    path = os.path.join(folder, "run.log")
+def check_states(folder):
+    """Every operating point must leave n_sel and p_sel at clean logic levels.
+
+    An operating point that falls back to a transient one can leave a latch
+    between its states, so each deck writes n_sel / vdd and p_sel / vdd to
+    states.txt after every operating point.
+    """
+    path = os.path.join(folder, "states.txt")
     if not os.path.isfile(path):
-        raise MeasureError(f"{path}: simulator log missing")
-    with open(path, errors="replace") as handle:
-        text = handle.read()
-    if "Transient op started" in text:
-        raise MeasureError("an operating point fell back to a transient one, so the DC loop never closed")
+        raise MeasureError(f"{path}: detector states missing")
+    count = 0
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                levels = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number") from None
+            if len(levels) != 2:
+                raise MeasureError(f"{path}:{number}: expected n_sel and p_sel levels")
+            for level in levels:
+                if 0.1 < level < 0.9:
+                    raise MeasureError(f"{path}:{number}: detector output at {level:.2f} of vdd, not a logic level")
+            count += 1
+    if count == 0:
+        raise MeasureError(f"{path}: no detector state recorded")
 
 
 def read_points(folder, name):
@@ -207,21 +233,21 @@ def emit(name, value, fmt="{:.4g}"):
     print(f"{name} = {fmt.format(value)}")
 
 
-def post_oplog(args):
-    check_operating_point(run_dir(args))
+def post_states(args):
+    check_states(run_dir(args))
 
 
 def post_ac(args):
-    """Open-loop sweep: one file per input common-mode point."""
+    """Open-loop sweep from unity-feedback runs, one file per input common-mode point."""
     folder = run_dir(args)
-    check_operating_point(folder)
+    check_states(folder)
     points = read_points(folder, args.points)
     if args.expect and len(points) != args.expect:
         raise MeasureError(f"{len(points)} points, the sweep has {args.expect}")
     print(f"# {'icm':>6} {'dir':>4} {'lp':>3} {'gain dB':>8} {'ugf MHz':>8} {'pm deg':>7}")
     for file, icm, direction, lp in points:
-        table = read_wrdata(os.path.join(folder, file), ["frequency", "ol_re", "ol_im"])
-        result = loop_figures(table["frequency"], complex_column(table, "ol"))
+        table = read_wrdata(os.path.join(folder, file), ["frequency", "cl_re", "cl_im"])
+        result = loop_figures(table["frequency"], open_from_unity(complex_column(table, "cl")))
         print(f"# {icm:6.3f} {direction:>4} {lp:3d} {result['gain_db']:8.2f} "
               f"{result['ugf_hz'] / 1e6:8.2f} {result['pm_deg']:7.1f}")
         emit("gain_db", result["gain_db"])
@@ -231,11 +257,11 @@ def post_ac(args):
 
 def post_speed(args):
     folder = run_dir(args)
-    check_operating_point(folder)
+    check_states(folder)
     ugf = {}
     for lp in (1, 0):
-        table = read_wrdata(os.path.join(folder, f"speed_lp{lp}.dat"), ["frequency", "ol_re", "ol_im"])
-        ugf[lp] = loop_figures(table["frequency"], complex_column(table, "ol"))["ugf_hz"]
+        table = read_wrdata(os.path.join(folder, f"speed_lp{lp}.dat"), ["frequency", "cl_re", "cl_im"])
+        ugf[lp] = loop_figures(table["frequency"], open_from_unity(complex_column(table, "cl")))["ugf_hz"]
         print(f"# lp {lp}: ugf {ugf[lp] / 1e6:.2f} MHz")
     emit("ugf_ratio", ugf[0] / ugf[1])
 
@@ -252,7 +278,7 @@ def injected_loop(folder, stem):
 def post_cmloop(args):
     """Common-mode loop gain by double injection at the outputs."""
     folder = run_dir(args)
-    check_operating_point(folder)
+    check_states(folder)
     points = read_points(folder, args.points)
     if args.expect and len(points) != args.expect:
         raise MeasureError(f"{len(points)} regions, the bench has {args.expect}")
@@ -266,7 +292,7 @@ def post_cmloop(args):
 
 def post_step(args):
     folder = run_dir(args)
-    check_operating_point(folder)
+    check_states(folder)
     table = read_wrdata(os.path.join(folder, "step.dat"), ["time", "outd"])
     edges = [float(edge) for edge in args.edges.split(",")]
     stops = edges[1:] + [table["time"][-1]]
@@ -287,7 +313,7 @@ def post_step(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=["ac", "speed", "cmloop", "step", "oplog"])
+    parser.add_argument("bench", choices=["ac", "speed", "cmloop", "step", "states"])
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--points", default="points.txt")
     parser.add_argument("--expect", type=int, default=0, help="number of points the sweep must have")
@@ -295,7 +321,7 @@ def main(argv=None):
     parser.add_argument("--tolerance", type=float, default=0.005)
     parser.add_argument("--loop", action="store_true", help="require the loop-gain injection runs")
     args = parser.parse_args(argv)
-    handlers = {"ac": post_ac, "speed": post_speed, "cmloop": post_cmloop, "step": post_step, "oplog": post_oplog}
+    handlers = {"ac": post_ac, "speed": post_speed, "cmloop": post_cmloop, "step": post_step, "states": post_states}
     try:
         handlers[args.bench](args)
     except MeasureError as error:

@@ -66,7 +66,7 @@ class Simulated(unittest.TestCase):
 
     def loop(self, deck, stem, replace=None):
         simulate(deck, self.folder, replace)
-        name = {"two_pole.sp": "two_pole.dat", "swapped.sp": "swapped.dat"}[deck]
+        name = {"two_pole.sp": "two_pole.dat", "swapped.sp": "swapped.dat", "closed.sp": "closed.dat"}[deck]
         table = measure.read_wrdata(os.path.join(self.folder, name))
         return table["frequency"], measure.complex_column(table, stem)
 
@@ -94,6 +94,14 @@ class FrequencyResponse(Simulated):
         freq, loop = self.loop("swapped.sp", "ol")
         with self.assertRaises(measure.MeasureError):
             measure.loop_figures(freq, loop)
+
+    def test_open_loop_from_unity_feedback(self):
+        freq, closed = self.loop("closed.sp", "cl", {"p2=50meg": "p2=8meg"})
+        result = measure.loop_figures(freq, measure.open_from_unity(closed))
+        unity, margin = two_pole_unity(1000, 10e3, 8e6)
+        self.assertAlmostEqual(result["gain_db"], 60, delta=0.01)
+        self.assertLess(abs(result["ugf_hz"] / unity - 1), 0.005)
+        self.assertLess(abs(result["pm_deg"] - margin), 0.2)
 
     def test_double_injection(self):
         simulate("injection.sp", self.folder)
@@ -143,8 +151,8 @@ class Settling(Simulated):
 
     def test_step_bench_worst_edge(self):
         simulate("settle_swapped.sp", self.folder)
-        with open(os.path.join(self.folder, "run.log"), "w") as handle:
-            handle.write("Note: Dynamic gmin stepping completed\n")
+        with open(os.path.join(self.folder, "states.txt"), "w") as handle:
+            handle.write("0 1\n")
         os.rename(os.path.join(self.folder, "step_swapped.dat"), os.path.join(self.folder, "step.dat"))
         output = run_cli(["step", "--dir", self.folder, "--edges", "100e-9,1100e-9"])
         values = figures(output, "settle_ns")
@@ -224,21 +232,22 @@ class Garbled(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.loop_figures(table["frequency"][keep], measure.complex_column(table, "ol")[keep])
 
-    def write_log(self, text="Note: Dynamic gmin stepping completed\n"):
-        with open(os.path.join(self.folder, "run.log"), "w") as handle:
+    def write_states(self, text="1 0\n0 1\n"):
+        with open(os.path.join(self.folder, "states.txt"), "w") as handle:
             handle.write(text)
 
     def test_cli_missing_point_gives_no_figure(self):
-        self.write_log()
+        self.write_states()
+        simulate("closed.sp", self.folder)
         with open(os.path.join(self.folder, "points.txt"), "w") as handle:
-            handle.write("two_pole.dat 0.72 up 1\nabsent.dat 0.74 up 1\n")
+            handle.write("closed.dat 0.72 up 1\nabsent.dat 0.74 up 1\n")
         result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "measure.py"), "ac",
                                  "--dir", self.folder], capture_output=True, text=True)
         self.assertNotEqual(result.returncode, 0)
         self.assertEqual(len(figures(result.stdout, "gain_db")), 1)
 
-    def test_cli_transient_operating_point_raises(self):
-        self.write_log("Warning: source stepping failed\nNote: Transient op started\n")
+    def test_cli_unsettled_detector_raises(self):
+        self.write_states("1 0\n0.52 1\n")
         with open(os.path.join(self.folder, "points.txt"), "w") as handle:
             handle.write("two_pole.dat 0.72 up 1\n")
         result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "measure.py"), "ac",
@@ -246,7 +255,7 @@ class Garbled(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
         self.assertEqual(figures(result.stdout, "gain_db"), [])
 
-    def test_cli_missing_log_raises(self):
+    def test_cli_missing_states_raises(self):
         with open(os.path.join(self.folder, "points.txt"), "w") as handle:
             handle.write("two_pole.dat 0.72 up 1\n")
         result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "measure.py"), "ac",
@@ -254,7 +263,7 @@ class Garbled(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
 
     def test_cli_short_sweep_raises(self):
-        self.write_log()
+        self.write_states()
         with open(os.path.join(self.folder, "points.txt"), "w") as handle:
             handle.write("two_pole.dat 0.72 up 1\n")
         result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "measure.py"), "ac",
