@@ -3,8 +3,9 @@ Logta acends bench
 * acends.sp   open loop at the window ends, both cores on
 * ----------------------------------------------------------------------------
 * Hysteresis and comparator offset can keep the NMOS core on down to 0.75 V
-* and the PMOS core on up to 0.86 V. The references are moved 15 mV past
-* these points, so the detector itself holds the window state where the ac
+* and the PMOS core on up to 0.86 V. The references are moved 25 mV past
+* these points, more than half the hysteresis and the trip-point drift
+* together, so the detector itself holds the window state where the ac
 * sweep never takes either core.
 .param lp=1 icm=0.75 nsn=1 nsp=1
 .include circuit/ncore.sp
@@ -25,7 +26,7 @@ echo "" > points.txt
 * NMOS core at its low end
 alterparam icm = 0.75
 reset
-alter vrefn dc = 0.735
+alter vrefn dc = 0.725
 op
 let nlev = v(n_sel)/v(vdd)
 let plev = v(p_sel)/v(vdd)
@@ -49,7 +50,7 @@ end
 * PMOS core at its high end
 alterparam icm = 0.86
 reset
-alter vrefp dc = 0.875
+alter vrefp dc = 0.885
 op
 let nlev = v(n_sel)/v(vdd)
 let plev = v(p_sel)/v(vdd)
