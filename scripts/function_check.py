@@ -108,7 +108,8 @@ def check(folder):
                 span = (time >= at - CURRENT_SPAN) & (time <= at)
                 currents[region].append((at, level, float(np.mean(table["supply"][span]))))
 
-        for line in ("n_sel", "p_sel"):
+        # every select line crosses exactly once in each sweep of either mode
+        for line in ("n_sel", "p_sel", "n_en", "n_full", "p_en", "p_full"):
             edges, _ = transitions(time, logic[line], start, stop)
             if len(edges) != 1:
                 errors["transitions"] += abs(len(edges) - 1)
