@@ -43,6 +43,11 @@ def transitions(time, level, start, stop):
     return np.nonzero(np.diff(bits) != 0)[0], time[inside]
 
 
+def handed_over(time, logic, start, stop):
+    inside = (time >= start) & (time <= stop)
+    return any(np.any(np.diff(logic[line][inside]) != 0) for line in ("n_en", "n_full", "p_en", "p_full"))
+
+
 def sample(time, wave, at):
     return float(np.interp(at, time, wave))
 
@@ -96,8 +101,10 @@ def check(folder):
             if abs(common - VOCM) > CM_LIMIT:
                 errors["output_cm"] += 1
                 print(f"# {name} {at * 1e6:.2f} us: output common mode {common:.3f} V")
-            here = (sample(time, outd, at), sample(time, srcd, at))
-            if previous is not None:
+            # A hand-over between two checkpoints also steps the output by
+            # the change of input offset, so such a pair gives no gain.
+            here = (sample(time, outd, at), sample(time, srcd, at), at)
+            if previous is not None and not handed_over(time, logic, previous[2], at):
                 gain = (here[0] - previous[0]) / (here[1] - previous[1])
                 if abs(gain + 1) > GAIN_LIMIT:
                     errors["gain"] += 1

@@ -311,17 +311,50 @@ def post_step(args):
         emit("loop_pm_deg", result["pm_deg"])
 
 
+def edges(time, wave, rail):
+    bits = (wave > 0.5 * rail).astype(int)
+    where = np.nonzero(np.diff(bits) != 0)[0]
+    return [(time[k + 1], bits[k + 1]) for k in where]
+
+
+def post_trip(args):
+    """Trip points, hysteresis and extra edges of the window detector."""
+    folder = run_dir(args)
+    table = read_wrdata(os.path.join(folder, "trip.dat"), ["time", "v(inp)", "v(n_sel)", "v(p_sel)", "v(vdd)"])
+    time, icm, rail = table["time"], table["v(inp)"], table["v(vdd)"]
+    turn = time[np.argmax(icm)]
+    # n_sel rises going up and falls going down; p_sel the other way round
+    expected = {"n_sel": (args.vrefn, 1), "p_sel": (args.vrefp, 0)}
+    extra = 0
+    for line, (reference, rising) in expected.items():
+        found = edges(time, table[f"v({line})"], rail)
+        up = [at for at, level in found if at < turn and level == rising]
+        down = [at for at, level in found if at >= turn and level != rising]
+        if not up or not down:
+            raise MeasureError(f"{line}: no edge in the {'upward' if not up else 'downward'} ramp")
+        extra += len(found) - 2
+        trip_up = float(np.interp(up[0], time, icm))
+        trip_down = float(np.interp(down[0], time, icm))
+        print(f"# {line}: trips {trip_up:.4f} V up, {trip_down:.4f} V down, {len(found)} edges")
+        emit("hysteresis_mv", (trip_up - trip_down) * 1e3)
+        emit("guard_mv", abs(trip_up - reference) * 1e3)
+        emit("guard_mv", abs(trip_down - reference) * 1e3)
+    emit("extra_edges", extra, "{:d}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=["ac", "speed", "cmloop", "step", "states"])
+    parser.add_argument("bench", choices=["ac", "speed", "cmloop", "step", "states", "trip"])
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--points", default="points.txt")
     parser.add_argument("--expect", type=int, default=0, help="number of points the sweep must have")
     parser.add_argument("--edges", default="", help="edge times in seconds, comma separated")
     parser.add_argument("--tolerance", type=float, default=0.005)
     parser.add_argument("--loop", action="store_true", help="require the loop-gain injection runs")
+    parser.add_argument("--vrefn", type=float, default=0.775)
+    parser.add_argument("--vrefp", type=float, default=0.830)
     args = parser.parse_args(argv)
-    handlers = {"ac": post_ac, "speed": post_speed, "cmloop": post_cmloop, "step": post_step, "states": post_states}
+    handlers = {"ac": post_ac, "speed": post_speed, "cmloop": post_cmloop, "step": post_step, "states": post_states, "trip": post_trip}
     try:
         handlers[args.bench](args)
     except MeasureError as error:

@@ -83,6 +83,13 @@ class FunctionCheck(unittest.TestCase):
         columns["v(n_sel)"][edge + 3:edge + 6] = 0
         self.assertEqual(self.errors(self.run_check(columns)), 2)
 
+    def test_offset_step_at_hand_over(self):
+        columns = ideal_run()
+        after = columns["v(n_sel)"] > 0.9
+        columns["v(outp)"] = columns["v(outp)"] + np.where(after, 0.002, 0.0)
+        columns["v(outn)"] = columns["v(outn)"] - np.where(after, 0.002, 0.0)
+        self.assertEqual(self.errors(self.run_check(columns)), 0)
+
     def test_output_common_mode(self):
         columns = ideal_run()
         late = columns["time"] > 150e-6

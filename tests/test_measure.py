@@ -272,6 +272,55 @@ class Garbled(unittest.TestCase):
         self.assertEqual(figures(result.stdout, "gain_db"), [])
 
 
+class Trip(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp(prefix="trip_")
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def run_trip(self, glitch=False, drop_down=False):
+        time = np.arange(0, 415e-6, 50e-9)
+        icm = np.interp(time, [0, 5e-6, 205e-6, 210e-6, 410e-6, 415e-6], [0.70, 0.70, 0.90, 0.90, 0.70, 0.70])
+        up = time < 207e-6
+        n_sel = np.where(up, icm > 0.782, icm > 0.768).astype(float)
+        p_sel = np.where(up, icm < 0.837, icm < 0.823).astype(float)
+        if drop_down:
+            n_sel[~up] = 1.0
+        if glitch:
+            first = np.nonzero(n_sel > 0.5)[0][0]
+            n_sel[first + 2:first + 4] = 0.0
+        rail = np.full_like(time, 1.8)
+        with open(os.path.join(self.folder, "trip.dat"), "w") as handle:
+            handle.write("time v(inp) v(n_sel) v(p_sel) v(vdd)\n")
+            np.savetxt(handle, np.column_stack([time, icm, 1.8 * n_sel, 1.8 * p_sel, rail]), fmt="%.9e")
+        return subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "measure.py"), "trip",
+                               "--dir", self.folder], capture_output=True, text=True)
+
+    def test_known_trips(self):
+        result = self.run_trip()
+        self.assertEqual(result.returncode, 0, result.stderr)
+        hysteresis = figures(result.stdout, "hysteresis_mv")
+        guard = figures(result.stdout, "guard_mv")
+        self.assertEqual(len(hysteresis), 2)
+        for value in hysteresis:
+            self.assertAlmostEqual(value, 14.0, delta=0.2)
+        self.assertEqual(len(guard), 4)
+        for value, expected in zip(guard, [7.0, 7.0, 7.0, 7.0]):
+            self.assertAlmostEqual(value, expected, delta=0.2)
+        self.assertEqual(figures(result.stdout, "extra_edges"), [0.0])
+
+    def test_glitch_counts_two_edges(self):
+        result = self.run_trip(glitch=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(figures(result.stdout, "extra_edges"), [2.0])
+
+    def test_missing_edge_raises(self):
+        result = self.run_trip(drop_down=True)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(figures(result.stdout, "extra_edges"), [])
+
+
 def run_cli(arguments):
     result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "measure.py")] + arguments,
                             capture_output=True, text=True)
