@@ -105,6 +105,18 @@ its cause and the fix that stands in the sources. Figures are at tt (1.80 V,
    counts one transition per crossing, and settling grows from 226 to
    254 ns. Filters down to 13 fF were also clean.
 
+2.7 Extra detector edges with mismatch
+   In one mismatch sample of 30 the NMOS-side comparator let n_sel rise,
+   fall 30 ns later and rise again on a 1 mV/us ramp with the amplifier
+   absent, so the deglitch filter passed a short reversal. The cause is not
+   found yet, and the row stays open.
+
+2.8 Hand-over undone with mismatch
+   Three of eight mismatch samples undo the hand-over at Vref- with LP low,
+   and one holds the output common mode at 0.812 V. The two CMFB loops'
+   targets differ by their sense-pair offsets, and the ratioed pairs of
+   section 1.5 put a small device on the vocm side. No fix is in place yet.
+
 3 Benches
 ---------
 
@@ -146,3 +158,9 @@ its cause and the fix that stands in the sources. Figures are at tt (1.80 V,
    1000 Newton iterations, the open-loop benches refuse a run whose log
    shows a transient operating point, and the offset bench cuts its choke
    to 1 nH, since no ac analysis follows.
+
+3.7 Closed-loop gain across a hand-over
+   With mismatch the function bench first counted gain errors (-0.87 and
+   -1.13) at checkpoint pairs that straddled a hand-over, where the output
+   also steps by the change of input offset between the cores. Such pairs
+   now give no gain figure.

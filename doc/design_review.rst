@@ -125,10 +125,11 @@ The cases below held for the plan when they were raised.
        to switch back and forth at one threshold.
      - high
      - Difference of the two loops' targets to stay within 20 mV at three
-       sigma, and the slow threshold crossings of the function bench
-       repeated with fixed-seed mismatch.
-     - Not built yet; listed in ``signoff/pending``.
-     - Not run.
+       sigma (bench not built yet), and the slow threshold crossings of the
+       function bench repeated with fixed-seed mismatch.
+     - row ``function_mismatch`` (8 samples).
+     - The case holds: three of eight samples undo the hand-over at Vref-
+       with LP low, and one holds the output common mode at 0.812 V. Open.
    * - C2
      - At fast process, 85 C and 1.71 V the PMOS pair loses about 30 mV of
        body effect and leaves saturation inside the range.
@@ -142,9 +143,13 @@ The cases below held for the plan when they were raised.
      - medium
      - Bench ``acends`` moves the references so that the detector holds the
        window state at 0.75 and 0.86 V, in both modes.
-     - rows ``window_end_gain`` and ``window_end_phase_margin``; trip points
-       with mismatch are not built yet.
-     - 62.1 to 62.7 dB, 78.4 to 84.3 deg.
+     - rows ``window_end_gain`` and ``window_end_phase_margin``; bench
+       ``trip`` with rows ``hysteresis``, ``trip_guard`` and ``trip_edges``
+       (30 samples).
+     - 62.1 to 62.7 dB, 78.4 to 84.3 deg. Hysteresis 14.2 and 14.3 mV. With
+       mismatch two of 120 trip points lie 18.7 mV from their reference
+       against 17 mV, and one sample of 30 gives two extra edges. Open at
+       ff_hot (53.4 dB) and with mismatch.
    * - C4
      - cmn and cmp drift while their core is off, so each turn-on misses
        3 to 7.5 uA of load current and dips the output common mode by 15

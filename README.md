@@ -47,7 +47,7 @@ below gives the top-level ports in the order of the `logta` subcircuit.
 ## 2 Results at tt
 
 The figures below are from the schematic at tt (1.80 V, 27 C), taken by
-`signoff run signoff/logta.toml` at commit 761b175. The last column gives
+`signoff run signoff/logta.toml` at commit 2d85769. The last column gives
 the row's state over the four corners of the limits (tt, ss_cold, ss_hot,
 ff_hot) in the same run.
 
@@ -60,7 +60,7 @@ ff_hot) in the same run.
 | cm_phase_margin, three regions, both modes | >= 55 deg | 61.0 to 76.8 deg | met, 59.9 deg worst |
 | settling, each edge | <= 400 ns | 223 and 254 ns | met, 326 ns worst (ss_hot) |
 | function_typical | 0 errors | 0 | met |
-| function | 0 errors | 0 | missed: 8 at ff_hot |
+| function | 0 errors | 0 | missed: 12 at ff_hot |
 | power, LP high, 0.80 V | <= 0.36 mW | 0.111 mW | tt only |
 | power_full, LP low (reported) | none | 0.166 mW | tt only |
 | offset sigma, 30 samples (stretch) | <= 3 mV | 3.32 mV, missed | tt only |
@@ -77,6 +77,10 @@ configuration.
 | gain_fast_low_supply, ff, 85 C, 1.71 V | >= 55 dB | (ff only) | missed: 40.1 dB at 0.72 V |
 | feedback_phase_margin, step bench loop | >= 60 deg | 84.9 to 88.3 deg | met, 84.3 deg worst |
 | handover_cm, output common mode at a hand-over | <= 10 mV | 27.2 mV, missed | missed: 33.3 mV at ff_hot |
+| hysteresis, each comparator | 10 to 16 mV | 14.2 and 14.3 mV | met, 12.8 to 15.3 mV |
+| trip_guard, 30 mismatch samples | <= 17 mV | 18.7 mV, missed | tt only |
+| trip_edges, 30 mismatch samples | 0 | 2 in one sample, missed | tt only |
+| function_mismatch, 8 mismatch samples | 0 errors | up to 60, missed | tt only |
 
 Every row that is not met, and every part that is not built yet, is listed
 with its figure in `signoff/pending`. Design failures met so far are kept in
