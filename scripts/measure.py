@@ -237,13 +237,18 @@ def post_states(args):
     check_states(run_dir(args))
 
 
-def post_ac(args):
-    """Open-loop sweep from unity-feedback runs, one file per input common-mode point."""
+def checked_points(args):
     folder = run_dir(args)
     check_states(folder)
     points = read_points(folder, args.points)
     if args.expect and len(points) != args.expect:
-        raise MeasureError(f"{len(points)} points, the sweep has {args.expect}")
+        raise MeasureError(f"{len(points)} points, the bench has {args.expect}")
+    return folder, points
+
+
+def post_ac(args):
+    """Open-loop sweep from unity-feedback runs, one file per input common-mode point."""
+    folder, points = checked_points(args)
     print(f"# {'icm':>6} {'dir':>4} {'lp':>3} {'gain dB':>8} {'ugf MHz':>8} {'pm deg':>7}")
     for file, icm, direction, lp in points:
         table = read_wrdata(os.path.join(folder, file), ["frequency", "cl_re", "cl_im"])
@@ -277,11 +282,7 @@ def injected_loop(folder, stem):
 
 def post_cmloop(args):
     """Common-mode loop gain by double injection at the outputs."""
-    folder = run_dir(args)
-    check_states(folder)
-    points = read_points(folder, args.points)
-    if args.expect and len(points) != args.expect:
-        raise MeasureError(f"{len(points)} regions, the bench has {args.expect}")
+    folder, points = checked_points(args)
     for stem, icm, region, lp in points:
         result = loop_figures(*injected_loop(folder, stem))
         print(f"# icm {icm:.3f} lp {lp}: cm loop {result['gain_db']:.1f} dB, "
