@@ -19,10 +19,15 @@ save outp outn n_sel p_sel lp vdd
 echo "" > points.txt
 let count = 0
 
-* upward, state carried from the point below
+* upward and then downward, state carried from the point before
 set state_n = 0
 set state_p = 1
-foreach level 0.72 0.74 0.76 0.78 0.80 0.82 0.84 0.86 0.88 0.90 0.92
+foreach level 0.72 0.74 0.76 0.78 0.80 0.82 0.84 0.86 0.88 0.90 0.92 0.92 0.90 0.88 0.86 0.84 0.82 0.80 0.78 0.76 0.74 0.72
+  let count = count + 1
+  set direction = up
+  if count > 11
+    set direction = down
+  end
   alterparam icm = $level
   alterparam nsn = $state_n
   alterparam nsp = $state_p
@@ -31,48 +36,20 @@ foreach level 0.72 0.74 0.76 0.78 0.80 0.82 0.84 0.86 0.88 0.90 0.92
   let nlev = v(n_sel)/v(vdd)
   let plev = v(p_sel)/v(vdd)
   echo "$&nlev $&plev" >> states.txt
-  let high_n = floor(v(n_sel)/v(vdd) + 0.5)
-  let high_p = floor(v(p_sel)/v(vdd) + 0.5)
+  let high_n = floor(nlev + 0.5)
+  let high_p = floor(plev + 0.5)
   set state_n = "$&high_n"
   set state_p = "$&high_p"
   let lp_high = floor(v(lp)/v(vdd) + 0.5)
   set mode = "$&lp_high"
-  echo "icm $level up: n_sel $state_n p_sel $state_p"
+  echo "icm $level $direction: n_sel $state_n p_sel $state_p"
   ac dec 10 100 1g
   let cl = v(outp) - v(outn)
   let cl_re = real(cl)
   let cl_im = imag(cl)
-  let count = count + 1
-  set file = "ac_up$&count"
+  set file = "ac_point$&count"
   wrdata {$file}.dat cl_re cl_im
-  echo "{$file}.dat $level up $mode" >> points.txt
-end
-
-* downward, state carried from the point above
-foreach level 0.92 0.90 0.88 0.86 0.84 0.82 0.80 0.78 0.76 0.74 0.72
-  alterparam icm = $level
-  alterparam nsn = $state_n
-  alterparam nsp = $state_p
-  reset
-  op
-  let nlev = v(n_sel)/v(vdd)
-  let plev = v(p_sel)/v(vdd)
-  echo "$&nlev $&plev" >> states.txt
-  let high_n = floor(v(n_sel)/v(vdd) + 0.5)
-  let high_p = floor(v(p_sel)/v(vdd) + 0.5)
-  set state_n = "$&high_n"
-  set state_p = "$&high_p"
-  let lp_high = floor(v(lp)/v(vdd) + 0.5)
-  set mode = "$&lp_high"
-  echo "icm $level down: n_sel $state_n p_sel $state_p"
-  ac dec 10 100 1g
-  let cl = v(outp) - v(outn)
-  let cl_re = real(cl)
-  let cl_im = imag(cl)
-  let count = count + 1
-  set file = "ac_down$&count"
-  wrdata {$file}.dat cl_re cl_im
-  echo "{$file}.dat $level down $mode" >> points.txt
+  echo "{$file}.dat $level $direction $mode" >> points.txt
 end
 .endc
 .end

@@ -297,10 +297,8 @@ def post_step(args):
     table = read_wrdata(os.path.join(folder, "step.dat"), ["time", "outd"])
     edges = [float(edge) for edge in args.edges.split(",")]
     stops = edges[1:] + [table["time"][-1]]
-    times = []
     for edge, stop in zip(edges, stops):
         settle = settling_time(table["time"], table["outd"], edge, stop, args.tolerance)
-        times.append(settle)
         print(f"# edge at {edge * 1e9:.0f} ns: settled in {settle * 1e9:.1f} ns")
         emit("settle_ns", settle * 1e9)
     if not args.loop:
