@@ -44,8 +44,7 @@ def transitions(time, level, start, stop):
 
 
 def handed_over(time, logic, start, stop):
-    inside = (time >= start) & (time <= stop)
-    return any(np.any(np.diff(logic[line][inside]) != 0) for line in ("n_en", "n_full", "p_en", "p_full"))
+    return any(len(transitions(time, logic[line], start, stop)[0]) for line in ("n_en", "n_full", "p_en", "p_full"))
 
 
 def sample(time, wave, at):
@@ -117,13 +116,12 @@ def check(folder):
 
         # every select line crosses exactly once in each sweep of either mode
         for line in ("n_sel", "p_sel", "n_en", "n_full", "p_en", "p_full"):
-            edges, _ = transitions(time, logic[line], start, stop)
+            edges, span = transitions(time, logic[line], start, stop)
             if len(edges) != 1:
                 errors["transitions"] += abs(len(edges) - 1)
                 print(f"# {name}: {line} changes {len(edges)} times")
-
-        for line in ("n_en", "n_full", "p_en", "p_full"):
-            edges, span = transitions(time, logic[line], start, stop)
+            if line in ("n_sel", "p_sel"):
+                continue
             for edge in edges:
                 at = span[edge]
                 before = sample(time, ocm, at - 10e-9)
