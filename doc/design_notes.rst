@@ -152,12 +152,16 @@ its cause and the fix that stands in the sources. Figures are at tt (1.80 V,
 
 3.6 Offset read from an open loop
    Six of 30 mismatch samples first gave offsets of several hundred
-   millivolts. Direct Newton failed within 100 iterations, gmin and source
-   stepping failed, and the transient operating point that followed never
-   closed the DC loop through the 1 GH choke. Every simulation now allows
-   1000 Newton iterations, the open-loop benches refuse a run whose log
-   shows a transient operating point, and the offset bench cuts its choke
-   to 1 nH, since no ac analysis follows.
+   millivolts. Direct Newton failed, gmin and source stepping failed, and
+   the transient operating point that followed never closed the DC loop
+   through the 1 GH choke of the open-loop fixture. Raising Newton's
+   iteration limit to 1000 mended some samples but sent the tt ac sweep
+   into the same fallback at the points where the detector changes state,
+   so it was dropped. The open-loop benches now close unity differential
+   feedback with no reactive element, record the closed-loop ratio T and
+   take the open-loop gain as T / (1 - T). A transient operating point is
+   then valid, and every bench instead checks that n_sel and p_sel sit at
+   clean logic levels after each operating point.
 
 3.7 Closed-loop gain across a hand-over
    With mismatch the function bench first counted gain errors (-0.87 and
