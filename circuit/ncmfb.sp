@@ -49,14 +49,4 @@ XMcharge_diode_b n_full_b   cmn        n_full_b   vdd   sky130_fd_pr__pfet_01v8_
 XMdiode_b        cmn        cmn        load_sw_b  vdd   sky130_fd_pr__pfet_01v8_lvt  w=3.2   l=1    nf=4  ad=0.928 as=0.928 pd=8.72   ps=8.72   ; 1.3 uA at load finger density
 XMdummy_b        dummy_b    dummy_b    load_sw_b  vdd   sky130_fd_pr__pfet_01v8_lvt  w=5.6   l=1    nf=7  ad=1.624 as=1.624 pd=15.26  ps=15.26  ; sense side current, equal drains
 
-* ============================================================================
-* wire estimates
-* ============================================================================
-Cw_outp          outp       vss        5f               ; wire estimate
-Cw_outn          outn       vss        5f               ; wire estimate
-Cw_vocm          vocm       vss        5f               ; wire estimate
-Cw_cmn           cmn        vss        5f               ; wire estimate
-Cw_nb_cmtail     nb_cmtail  vss        5f               ; wire estimate
-Cw_n_full        n_full     vss        5f               ; wire estimate
-Cw_n_full_b      n_full_b   vss        5f               ; wire estimate
 .ends ncmfb

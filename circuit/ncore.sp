@@ -69,20 +69,4 @@ XMcharge_tail_b  n_full     nb_tail    n_full     vss   sky130_fd_pr__nfet_01v8_
 XMcharge_fix_b   n_full_b   nb_load    n_full_b   vdd   sky130_fd_pr__pfet_01v8_lvt  w=4.8   l=1    nf=6  ad=1.392 as=1.392 pd=13.08  ps=13.08  ; balances the fixed loads
 XMcharge_cm_b    n_full_b   cmn        n_full_b   vdd   sky130_fd_pr__pfet_01v8_lvt  w=6.4   l=1    nf=8  ad=1.856 as=1.856 pd=17.44  ps=17.44  ; balances the cmn loads
 
-* ============================================================================
-* wire estimates
-* ============================================================================
-Cw_outp          outp       vss        10f              ; wire estimate
-Cw_outn          outn       vss        10f              ; wire estimate
-Cw_inp           inp        vss        10f              ; wire estimate
-Cw_inn           inn        vss        10f              ; wire estimate
-Cw_nb_tail       nb_tail    vss        5f               ; wire estimate
-Cw_nb_casn       nb_casn    vss        5f               ; wire estimate
-Cw_nb_casp       nb_casp    vss        5f               ; wire estimate
-Cw_nb_load       nb_load    vss        5f               ; wire estimate
-Cw_cmn           cmn        vss        5f               ; wire estimate
-Cw_n_en          n_en       vss        5f               ; wire estimate
-Cw_n_en_b        n_en_b     vss        5f               ; wire estimate
-Cw_n_full        n_full     vss        5f               ; wire estimate
-Cw_n_full_b      n_full_b   vss        5f               ; wire estimate
 .ends ncore

@@ -44,15 +44,4 @@ XMdum_cmp_b     p_full     cmp        p_full     vss       sky130_fd_pr__nfet_01
 XMsw_cmp_b      dsc_b      p_full     vss        vss       sky130_fd_pr__nfet_01v8      w=2     l=0.35       ad=0.58   as=0.58   pd=4.58   ps=4.58   ; drop under 1 mV
 XMsw_dump_b     dsd_b      p_full     vss        vss       sky130_fd_pr__nfet_01v8      w=2     l=0.35       ad=0.58   as=0.58   pd=4.58   ps=4.58   ; drop under 1 mV
 
-* ============================================================================
-* wire estimates
-* ============================================================================
-Cw_outp         outp       vss        10f           ; wire estimate
-Cw_outn         outn       vss        10f           ; wire estimate
-Cw_vocm         vocm       vss        5f            ; wire estimate
-Cw_cmp          cmp        vss        5f            ; wire estimate
-Cw_pb_cmtail    pb_cmtail  vss        5f            ; wire estimate
-Cw_p_full       p_full     vss        5f            ; wire estimate
-Cw_p_full_b     p_full_b   vss        5f            ; wire estimate
-
 .ends pcmfb

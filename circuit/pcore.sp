@@ -68,21 +68,4 @@ XMdum_fix_b     p_full     pb_load    p_full     vss       sky130_fd_pr__nfet_01
 XMsw_load_n_b   lsn_b      p_full     vss        vss       sky130_fd_pr__nfet_01v8      w=4     l=0.35       ad=1.16   as=1.16   pd=8.58   ps=8.58   ; drop under 5 mV at 6 uA
 XMsw_load_p_b   lsp_b      p_full     vss        vss       sky130_fd_pr__nfet_01v8      w=4     l=0.35       ad=1.16   as=1.16   pd=8.58   ps=8.58   ; drop under 5 mV at 6 uA
 
-* ============================================================================
-* wire estimates
-* ============================================================================
-Cw_inp          inp        vss        10f           ; wire estimate
-Cw_inn          inn        vss        10f           ; wire estimate
-Cw_outp         outp       vss        10f           ; wire estimate
-Cw_outn         outn       vss        10f           ; wire estimate
-Cw_pb_tail      pb_tail    vss        5f            ; wire estimate
-Cw_pb_casp      pb_casp    vss        5f            ; wire estimate
-Cw_pb_casn      pb_casn    vss        5f            ; wire estimate
-Cw_pb_load      pb_load    vss        5f            ; wire estimate
-Cw_cmp          cmp        vss        5f            ; wire estimate
-Cw_p_en         p_en       vss        5f            ; wire estimate
-Cw_p_en_b       p_en_b     vss        5f            ; wire estimate
-Cw_p_full       p_full     vss        5f            ; wire estimate
-Cw_p_full_b     p_full_b   vss        5f            ; wire estimate
-
 .ends pcore

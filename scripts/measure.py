@@ -161,6 +161,15 @@ def settling_time(time, value, edge, stop, tolerance=0.005, tail=0.1):
     return cross - edge
 
 
+def flatness(values):
+    """Largest over smallest of a set of positive figures."""
+    if len(values) < 2:
+        raise MeasureError("flatness needs two values or more")
+    if min(values) <= 0:
+        raise MeasureError(f"flatness of a non-positive value {min(values):.3g}")
+    return max(values) / min(values)
+
+
 def worst(values, sense):
     if len(values) == 0:
         raise MeasureError("no values to pick from")
@@ -250,6 +259,7 @@ def post_ac(args):
     """Open-loop sweep from unity-feedback runs, one file per input common-mode point."""
     folder, points = checked_points(args)
     print(f"# {'icm':>6} {'dir':>4} {'lp':>3} {'gain dB':>8} {'ugf MHz':>8} {'pm deg':>7}")
+    low_power_ugf = []
     for file, icm, direction, lp in points:
         table = read_wrdata(os.path.join(folder, file), ["frequency", "cl_re", "cl_im"])
         result = loop_figures(table["frequency"], open_from_unity(complex_column(table, "cl")))
@@ -258,6 +268,10 @@ def post_ac(args):
         emit("gain_db", result["gain_db"])
         emit("ugf_mhz", result["ugf_hz"] / 1e6)
         emit("pm_deg", result["pm_deg"])
+        if lp == 1:
+            low_power_ugf.append(result["ugf_hz"])
+    if len(low_power_ugf) > 1:
+        emit("ugf_flatness", flatness(low_power_ugf))
 
 
 def post_speed(args):

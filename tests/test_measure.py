@@ -172,6 +172,20 @@ class Worst(unittest.TestCase):
             measure.worst([], "min")
 
 
+class Flatness(unittest.TestCase):
+    def test_both_orders(self):
+        for values in ([21.9e6, 27.9e6, 34.8e6], [34.8e6, 27.9e6, 21.9e6]):
+            self.assertAlmostEqual(measure.flatness(values), 34.8 / 21.9)
+
+    def test_single_value_raises(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.flatness([25e6])
+
+    def test_non_positive_raises(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.flatness([25e6, 0.0])
+
+
 class Garbled(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp(prefix="garbled_")
