@@ -28,6 +28,20 @@ foreach level 0.72 0.74 0.76 0.78 0.80 0.82 0.84 0.86 0.88 0.90 0.92 0.92 0.90 0
   if count > 11
     set direction = down
   end
+  * a level clear of a threshold's band decides the state; inside it the
+  * state carries over from the point before
+  if $level > 0.785
+    set state_n = 1
+  end
+  if $level < 0.765
+    set state_n = 0
+  end
+  if $level > 0.840
+    set state_p = 0
+  end
+  if $level < 0.820
+    set state_p = 1
+  end
   alterparam icm = $level
   alterparam nsn = $state_n
   alterparam nsp = $state_p

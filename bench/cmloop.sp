@@ -32,6 +32,9 @@ Einp   inp    cm     held  0  -0.5
 Einn   inn    cm     held  0  0.5
 
 * amplifier with its outputs opened for injection
+* The wrapper keeps the instance names of logta, so the state nodesets of the
+* other benches apply here too.
+.subckt logta_open vdd vss inp inn outp outn drain_p drain_n vocm vrefn vrefp ibias lp n_sel p_sel
 Xbias    vdd vss ibias vocm
 +        nb_tail nb_casn nb_casp nb_load nb_cmtail
 +        pb_tail pb_casp pb_casn pb_load pb_cmtail cb_tail  bias
@@ -44,6 +47,9 @@ Xpcmfb   vdd vss outp outn vocm cmp pb_cmtail p_full p_full_b  pcmfb
 Xwindet  vdd vss inp inn vrefn vrefp cb_tail n_sel p_sel  windet
 Xselect  vdd vss n_sel p_sel lp
 +        n_en n_en_b n_full n_full_b p_en p_en_b p_full p_full_b  select
+.ends logta_open
+
+Xdut     vdd vss inp inn outp outn drain_p drain_n vocm vrefn vrefp ibias lp n_sel p_sel  logta_open
 Cloadp   outp   0    1p
 Cloadn   outn   0    1p
 
@@ -53,12 +59,7 @@ Vinjn    outn   drain_n  dc 0  ac 0
 Iinjp    0      outp     dc 0  ac 0
 Iinjn    0      outn     dc 0  ac 0
 
-.nodeset v(n_sel)={nsn*vdd} v(p_sel)={nsp*vdd}
-+ v(xwindet.raw_n)={nsn*vdd} v(xwindet.above_n)={nsn*vdd} v(xwindet.n_sel_b)={(1-nsn)*vdd}
-+ v(xwindet.xfilter_n.ramp)={(1-nsn)*vdd} v(xwindet.xfilter_n.held_b)={nsn*vdd} v(xwindet.xfilter_n.held)={(1-nsn)*vdd}
-+ v(xwindet.raw_p)={(1-nsp)*vdd} v(xwindet.above_p)={(1-nsp)*vdd}
-+ v(xwindet.xfilter_p.ramp)={nsp*vdd} v(xwindet.xfilter_p.held_b)={(1-nsp)*vdd} v(xwindet.xfilter_p.held)={nsp*vdd}
-+ v(outp)=0.84 v(outn)=0.84
+.include bench/states.sp
 
 .control
 set wr_singlescale

@@ -33,10 +33,5 @@ Xdut   vdd vss inp inn outp outn vocm vrefn vrefp ibias lp n_sel p_sel  logta
 Cloadp outp   0      1p
 Cloadn outn   0      1p
 
-* detector state from the sweep direction
-.nodeset v(n_sel)={nsn*vdd} v(p_sel)={nsp*vdd}
-+ v(xdut.xwindet.raw_n)={nsn*vdd} v(xdut.xwindet.above_n)={nsn*vdd} v(xdut.xwindet.n_sel_b)={(1-nsn)*vdd}
-+ v(xdut.xwindet.xfilter_n.ramp)={(1-nsn)*vdd} v(xdut.xwindet.xfilter_n.held_b)={nsn*vdd} v(xdut.xwindet.xfilter_n.held)={(1-nsn)*vdd}
-+ v(xdut.xwindet.raw_p)={(1-nsp)*vdd} v(xdut.xwindet.above_p)={(1-nsp)*vdd}
-+ v(xdut.xwindet.xfilter_p.ramp)={nsp*vdd} v(xdut.xwindet.xfilter_p.held_b)={(1-nsp)*vdd} v(xdut.xwindet.xfilter_p.held)={nsp*vdd}
-+ v(outp)=0.84 v(outn)=0.84
+* detector and select state from the sweep direction
+.include bench/states.sp

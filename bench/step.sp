@@ -35,11 +35,7 @@ Vsd_s   sd_x   0      pwl(0 0 500n 0 502n 0.2 1500n 0.2 1502n 0)
 Bsrcp   src_p  0      v = v(scm) + 0.5*v(sd)
 Bsrcn   src_n  0      v = v(scm) - 0.5*v(sd)
 
-.nodeset v(n_sel)={nsn*vdd} v(p_sel)={nsp*vdd}
-+ v(xdut.xwindet.raw_n)={nsn*vdd} v(xdut.xwindet.above_n)={nsn*vdd} v(xdut.xwindet.n_sel_b)={(1-nsn)*vdd}
-+ v(xdut.xwindet.xfilter_n.ramp)={(1-nsn)*vdd} v(xdut.xwindet.xfilter_n.held_b)={nsn*vdd} v(xdut.xwindet.xfilter_n.held)={(1-nsn)*vdd}
-+ v(xdut.xwindet.raw_p)={(1-nsp)*vdd} v(xdut.xwindet.above_p)={(1-nsp)*vdd}
-+ v(xdut.xwindet.xfilter_p.ramp)={nsp*vdd} v(xdut.xwindet.xfilter_p.held_b)={(1-nsp)*vdd} v(xdut.xwindet.xfilter_p.held)={nsp*vdd}
+.include bench/states.sp
 
 .control
 set wr_singlescale

@@ -1,0 +1,36 @@
+* ----------------------------------------------------------------------------
+* states.sp   logic state of Xdut from the expected selection
+* ----------------------------------------------------------------------------
+* Parameters from the deck: nsn and nsp (n_sel and p_sel, 0 or 1) and lp.
+* Every logic node of the detector and the select block gets its level, so
+* the operating point converges as a DC solution and never falls back to a
+* transient one that leaves a latch or a stack node between its states.
+.param ns_ctrl={1 - lp*nsn*nsp} ns_nfull={nsn*(1 - lp*nsn*nsp)} ns_pfull={nsp*(1 - lp*nsn*nsp)}
+
+* detector
+.nodeset v(n_sel)={nsn*vdd} v(p_sel)={nsp*vdd}
++ v(xdut.xwindet.raw_n)={nsn*vdd} v(xdut.xwindet.above_n)={nsn*vdd} v(xdut.xwindet.n_sel_b)={(1-nsn)*vdd}
++ v(xdut.xwindet.xfilter_n.ramp)={(1-nsn)*vdd} v(xdut.xwindet.xfilter_n.held_b)={nsn*vdd} v(xdut.xwindet.xfilter_n.held)={(1-nsn)*vdd}
++ v(xdut.xwindet.raw_p)={(1-nsp)*vdd} v(xdut.xwindet.above_p)={(1-nsp)*vdd}
++ v(xdut.xwindet.xfilter_p.ramp)={nsp*vdd} v(xdut.xwindet.xfilter_p.held_b)={(1-nsp)*vdd} v(xdut.xwindet.xfilter_p.held)={nsp*vdd}
+
+* select block and switch lines
+.nodeset v(xdut.xselect.both_b)={(1-nsn*nsp)*vdd} v(xdut.xselect.lp_b)={(1-lp)*vdd} v(xdut.xselect.ctrl)={ns_ctrl*vdd}
++ v(xdut.xselect.nand_mid)=0 v(xdut.xselect.n_full_m)=0 v(xdut.xselect.p_full_m)=0
++ v(xdut.xselect.n_en_x)={(1-nsn)*vdd} v(xdut.xselect.p_en_x)={(1-nsp)*vdd}
++ v(xdut.xselect.n_full_x)={(1-ns_nfull)*vdd} v(xdut.xselect.p_full_x)={(1-ns_pfull)*vdd}
++ v(xdut.xselect.xn_en.x_b)={nsn*vdd} v(xdut.xselect.xp_en.x_b)={nsp*vdd}
++ v(xdut.xselect.xn_full.x_b)={ns_nfull*vdd} v(xdut.xselect.xp_full.x_b)={ns_pfull*vdd}
++ v(xdut.n_en)={nsn*vdd} v(xdut.n_en_b)={(1-nsn)*vdd} v(xdut.p_en)={nsp*vdd} v(xdut.p_en_b)={(1-nsp)*vdd}
++ v(xdut.n_full)={ns_nfull*vdd} v(xdut.n_full_b)={(1-ns_nfull)*vdd}
++ v(xdut.p_full)={ns_pfull*vdd} v(xdut.p_full_b)={(1-ns_pfull)*vdd}
+
+* outputs
+.nodeset v(outp)=0.84 v(outn)=0.84
+
+* off segments
+* A switched-off segment leaves its tail and drain nodes on nothing but
+* junction leakage, where gmin and source stepping stall. One teraohm from
+* every node to ground defines them and moves no figure by a measurable
+* amount (the outputs see about 10 MOhm).
+.option rshunt=1e12
