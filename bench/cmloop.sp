@@ -40,7 +40,7 @@ Xbias    vdd vss ibias vocm
 +        pb_tail pb_casp pb_casn pb_load pb_cmtail cb_tail  bias
 Xncore   vdd vss inp inn drain_p drain_n nb_tail nb_casn nb_casp nb_load cmn
 +        n_en n_en_b n_full n_full_b  ncore
-Xncmfb   vdd vss outp outn vocm cmn nb_cmtail n_full n_full_b  ncmfb
+Xncmfb   vdd vss outp outn vocm cmn nb_cmtail nb_casp n_full n_full_b  ncmfb
 Xpcore   vdd vss inp inn drain_p drain_n pb_tail pb_casp pb_casn pb_load cmp
 +        p_en p_en_b p_full p_full_b  pcore
 Xpcmfb   vdd vss outp outn vocm cmp pb_cmtail p_full p_full_b  pcmfb

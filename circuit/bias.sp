@@ -23,16 +23,21 @@ Xlines_c  vdd vss ibias cb_tail                                        bias_c
 * ============================================================================
 * PMOS load line
 * ============================================================================
-XMsink_load      nb_load    nref       vss        vss   sky130_fd_pr__nfet_01v8_lvt  w=0.95  l=1    nf=1  ad=0.275 as=0.275 pd=2.48   ps=2.48   ; 1.9 uA from the 10 uA reference
-XMdiode_load     nb_load    nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=2.4   l=1    nf=3  ad=0.696 as=0.696 pd=6.54   ps=6.54   ; load finger density
+* The diode sits under a replica of the core cascode, so it runs at the
+* loads' own Vsd and the mirror ratio holds over process and temperature.
+XMsink_load      nb_load    nref       vss        vss   sky130_fd_pr__nfet_01v8_lvt  w=3.8   l=1    nf=4  ad=1.102  as=1.102  pd=9.92   ps=9.92    ; 7.6 uA from the 10 uA reference, area for matching
+XMdiode_load     load_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=9.6   l=2     nf=12 ad=2.784  as=2.784  pd=26.16  ps=26.16   ; load finger density
+XMcas_load       nb_load    nb_casp    load_rep   vdd   sky130_fd_pr__pfet_01v8_lvt  w=15.2  l=0.75 nf=1  ad=4.408  as=4.408  pd=31.98  ps=31.98   ; core cascode density, loads' Vsd
 
 * ============================================================================
 * NMOS tail lines
 * ============================================================================
-XMsrc_tail       nb_tail    nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=1.6   l=1    nf=2  ad=0.464 as=0.464 pd=4.36   ps=4.36   ; 1.25 uA
-XMdiode_tail     nb_tail    nb_tail    vss        vss   sky130_fd_pr__nfet_01v8_lvt  w=2.1   l=1    nf=1  ad=0.609 as=0.609 pd=4.78   ps=4.78   ; trimmed for a 12 uA tail
-XMsrc_cmtail     nb_cmtail  nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.8   l=1    nf=1  ad=0.232 as=0.232 pd=2.18   ps=2.18   ; 0.63 uA
-XMdiode_cmtail   nb_cmtail  nb_cmtail  vss        vss   sky130_fd_pr__nfet_01v8_lvt  w=1.17  l=1    nf=1  ad=0.339 as=0.339 pd=2.92   ps=2.92   ; trimmed for 4 uA per CMFB segment
+XMsrc_tail       tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=12.6  l=2     nf=16 ad=3.654  as=3.654  pd=34.48  ps=34.48   ; 10 uA, large so the tail line matches
+XMcas_tail       nb_tail    nb_casp    tail_rep   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20    l=0.75 nf=1  ad=5.8    as=5.8    pd=41.16  ps=41.16   ; same Vsd as the load diode
+XMdiode_tail     nb_tail    nb_tail    vss        vss   sky130_fd_pr__nfet_01v8_lvt  w=34.6  l=2    nf=16 ad=10.034 as=10.034 pd=78.48  ps=78.48   ; trimmed for a 12 uA tail, tail L
+XMsrc_cmtail     cmtail_rep nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=6.3   l=2     nf=8  ad=1.827  as=1.827  pd=17.24  ps=17.24   ; 5 uA
+XMcas_cmtail     nb_cmtail  nb_casp    cmtail_rep vdd   sky130_fd_pr__pfet_01v8_lvt  w=10    l=0.75 nf=1  ad=2.9    as=2.9    pd=21.16  ps=21.16   ; same Vsd as the load diode
+XMdiode_cmtail   nb_cmtail  nb_cmtail  vss        vss   sky130_fd_pr__nfet_01v8_lvt  w=18.72 l=2    nf=16 ad=5.4288 as=5.4288 pd=46.72  ps=46.72   ; trimmed for 4 uA per CMFB pair, tail L
 
 * ============================================================================
 * PMOS cascode line
@@ -53,7 +58,7 @@ XMfollow_casn    vdd        vocm       shift_casn vss   sky130_fd_pr__nfet_01v8 
 XMsink_casn      shift_casn nref       vss        vss   sky130_fd_pr__nfet_01v8_lvt  w=0.5   l=1    nf=1  ad=0.145 as=0.145 pd=1.58   ps=1.58   ; 1 uA, follower and replica
 XMdiode_shift    drain_casn drain_casn shift_casn vss   sky130_fd_pr__nfet_01v8_lvt  w=18.3  l=1    nf=1  ad=5.307 as=5.307 pd=37.18  ps=37.18  ; lvt, wide, sets the 0.24 V shift
 XMdiode_casn     nb_casn    nb_casn    drain_casn vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.5  nf=1  ad=0.122 as=0.122 pd=1.42   ps=1.42   ; core cascode replica
-XMsrc_casn       nb_casn    nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.8   l=1    nf=1  ad=0.232 as=0.232 pd=2.18   ps=2.18   ; 0.63 uA
+XMsrc_casn       nb_casn    nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.8   l=2    nf=1  ad=0.232  as=0.232  pd=2.18   ps=2.18    ; 0.63 uA, below the 1 uA sink
 
 * ============================================================================
 * line reservoirs

@@ -9,7 +9,7 @@
 * NMOS-input core, upper end of the range
 Xncore  vdd vss inp inn outp outn nb_tail nb_casn nb_casp nb_load cmn
 +       n_en n_en_b n_full n_full_b  ncore
-Xncmfb  vdd vss outp outn vocm cmn nb_cmtail n_full n_full_b  ncmfb
+Xncmfb  vdd vss outp outn vocm cmn nb_cmtail nb_casp n_full n_full_b  ncmfb
 
 * PMOS-input core, lower end of the range
 Xpcore  vdd vss inp inn outp outn pb_tail pb_casp pb_casn pb_load cmp

@@ -1,0 +1,496 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# core.py   drawn leaf cells of the Logta core
+# ----------------------------------------------------------------------------
+import argparse
+import os
+import re
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# ============================================================================
+# Layers and rules
+# ============================================================================
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "label": (70, 5), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "lvtn": (125, 44),
+}
+
+# lengths in um
+SD          = 0.29    # source or drain between gates, and at a diffusion end
+BREAK       = 0.27    # diffusion to diffusion or tap
+TAP_WIDTH   = 0.41
+CUT         = 0.17    # licon and mcon
+CUT_PITCH   = 0.34    # licon
+MCON_PITCH  = 0.36
+STRAP       = 0.26    # met1 strap over each contact column
+VIA         = 0.15
+VIA2        = 0.20
+TRACK       = 0.30    # met2 track
+TRACK_PITCH = 0.60
+TRUNK       = 0.40    # met3 trunk
+TRUNK_PITCH = 0.80
+IMPLANT     = 0.125   # nsdm and psdm around diffusion
+WELL        = 0.18    # nwell around p diffusion and n tap
+VT          = 0.18    # lvtn around a gate
+ENDCAP      = 0.13
+MIN_WIDTH   = 0.42    # narrowest lvt finger with a model
+GRID        = 0.005
+
+# gate contact below the diffusion, offsets from its bottom edge
+POLY_FOOT   = 0.55
+GATE_CUT    = (0.47, 0.30)
+GATE_LI     = (0.51, 0.26)
+GATE_STRAP  = 0.24
+NPC         = (0.57, 0.20)
+
+
+def nm(value):
+    return int(round(value / GRID)) * int(round(GRID * 1000))
+
+
+# ============================================================================
+# Netlist
+# ============================================================================
+class Device:
+    def __init__(self, name, nets, model, params):
+        self.name = name
+        self.drain, self.gate, self.source, self.body = nets
+        self.kind = "p" if "pfet" in model else "n"
+        self.lvt = model.endswith("_lvt")
+        self.w = float(params["w"])
+        self.l = float(params["l"])
+        self.nf = int(float(params.get("nf", 1)))
+
+
+def read_subckt(name):
+    with open(os.path.join(ROOT, "circuit", f"{name}.sp")) as handle:
+        text = handle.read()
+    text = re.sub(r"\n\+", " ", text)
+    ports, devices = [], {}
+    for line in text.splitlines():
+        line = line.split(";")[0].strip()
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and words[1] == name:
+            ports = words[2:]
+        elif words[0].upper().startswith("XM"):
+            params = dict(word.split("=") for word in words[6:] if "=" in word)
+            device = Device(words[0][2:], words[1:5], words[5], params)
+            devices[device.name] = device
+    return ports, devices
+
+
+# ============================================================================
+# Rows of fingers
+# ============================================================================
+class Finger:
+    def __init__(self, device, width, body):
+        self.device = device
+        self.w = width
+        self.l = device.l
+        self.lvt = device.lvt
+        if device.name == "dummy":
+            self.nets, self.gate = (body, body), body
+        else:
+            self.nets, self.gate = (device.source, device.drain), device.gate
+
+
+class Dummy:
+    name = "dummy"
+
+    def __init__(self, like):
+        self.l, self.lvt, self.kind = like.l, like.lvt, like.kind
+
+
+def fingers_of(order, aliases, devices, kind, count):
+    names = order.split()
+    body = "vdd" if kind == "p" else "vss"
+    real = [index for index, name in enumerate(names) if name not in ("D", "|")]
+    fingers = []
+    for index, name in enumerate(names):
+        if name == "|":
+            fingers.append(None)
+        elif name == "D":
+            nearest = min(real, key=lambda other: abs(other - index))
+            like = fingers_of_device(names[nearest], aliases, devices, count)
+            fingers.append(Finger(Dummy(like[0]), like[1], body))
+        else:
+            device, width = fingers_of_device(name, aliases, devices, count)
+            if device.kind != kind:
+                raise SystemExit(f"core.py: {device.name} is not {kind}-channel")
+            fingers.append(Finger(device, width, body))
+    return fingers
+
+
+def expand(order, aliases, devices):
+    """Write out NAME* as nf fingers and NAME*K as K fingers."""
+    words = []
+    for word in order.split():
+        name, star, times = word.partition("*")
+        if star:
+            words += [name] * (int(times) if times else devices[aliases[name]].nf)
+        else:
+            words.append(word)
+    return " ".join(words)
+
+
+def fingers_of_device(name, aliases, devices, count):
+    device = devices[aliases[name]]
+    if count[name] % device.nf:
+        raise SystemExit(f"core.py: {device.name} has nf={device.nf}, its rows draw {count[name]}")
+    width = round(device.w / count[name] / GRID) * GRID
+    if width < MIN_WIDTH:
+        raise SystemExit(f"core.py: {device.name} split to {width:.3f} um fingers")
+    return device, width
+
+
+def islands_of(fingers):
+    """Share a diffusion between neighbours whose facing terminals agree."""
+    islands = [{"tap": True}]
+    for index, finger in enumerate(fingers):
+        if finger is None:
+            islands.append({"tap": True})
+            continue
+        left, right = finger.nets
+        last = islands[-1]
+        if (not last.get("tap") and last["w"] == finger.w and last["lvt"] == finger.lvt
+                and last["columns"][-1] in finger.nets):
+            left = last["columns"][-1]
+            right = finger.nets[1] if finger.nets[0] == left else finger.nets[0]
+            last["gates"].append((finger.gate, finger.l))
+            last["columns"].append(right)
+            continue
+        following = fingers[index + 1].nets if index + 1 < len(fingers) and fingers[index + 1] else ()
+        if left in following and right not in following:
+            left, right = right, left
+        islands.append({"w": finger.w, "lvt": finger.lvt, "columns": [left, right],
+                        "gates": [(finger.gate, finger.l)]})
+    islands.append({"tap": True})
+    return islands
+
+
+# ============================================================================
+# Drawing
+# ============================================================================
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.layers = {key: self.layout.layer(*pair) for key, pair in LAYERS.items()}
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.shapes(self.layers[layer]).insert(db.Box(nm(x0), nm(y0), nm(x1), nm(y1)))
+
+    def square(self, layer, x, y, size):
+        half = nm(size) // 2
+        x, y = nm(x), nm(y)
+        self.cell.shapes(self.layers[layer]).insert(db.Box(x - half, y - half, x + half, y + half))
+
+    def label(self, text, x, y):
+        self.cell.shapes(self.layers["label"]).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+
+    def column(self, x, bottom, top, margin):
+        """Contacts of one diffusion or tap column; returns the met1 foot."""
+        count = max(1, int((top - bottom - 2 * margin + CUT) / CUT_PITCH + 1e-6))
+        first = nm((bottom + top) / 2 - (count - 1) * CUT_PITCH / 2) / 1000
+        for k in range(count):
+            self.square("licon", x, first + k * CUT_PITCH, CUT)
+        li_bottom = min(bottom, first - CUT / 2 - 0.08)
+        li_top = max(top, first + (count - 1) * CUT_PITCH + CUT / 2 + 0.08)
+        self.box("li", x - CUT / 2, li_bottom, x + CUT / 2, li_top)
+        span_bottom, span_top = max(li_bottom, bottom), min(li_top, top)
+        count = max(1, int((span_top - span_bottom - CUT) / MCON_PITCH + 1e-6) + 1)
+        first = nm((span_bottom + span_top) / 2 - (count - 1) * MCON_PITCH / 2) / 1000
+        for k in range(count):
+            self.square("mcon", x, first + k * MCON_PITCH, CUT)
+        return first - CUT / 2 - 0.06
+
+
+def place_row(drawing, row, y0):
+    """Draw one row of fingers with its tracks; return its straps and top."""
+    kind, islands = row["kind"], row["islands"]
+    body = "vdd" if kind == "p" else "vss"
+    devices = [island for island in islands if not island.get("tap")]
+    gate_nets, sd_nets = [], []
+    for island in devices:
+        for net, _ in island["gates"]:
+            if net not in gate_nets:
+                gate_nets.append(net)
+        for net in island["columns"]:
+            if net not in sd_nets:
+                sd_nets.append(net)
+    if body not in sd_nets:
+        sd_nets.append(body)
+    gate_y = {net: y0 + TRACK / 2 + k * TRACK_PITCH for k, net in enumerate(gate_nets)}
+    bottom = y0 + len(gate_nets) * TRACK_PITCH + 0.3
+    tallest = max(TAP_WIDTH, max(island["w"] for island in devices))
+    top = bottom + tallest
+    sd_y = {net: top + 0.5 + TRACK / 2 + k * TRACK_PITCH for k, net in enumerate(sd_nets)}
+    straps = []
+
+    # positions along the row
+    x = 0.0
+    for island in islands:
+        island["x"] = x
+        if island.get("tap"):
+            island["column_x"], island["columns"] = [x + TAP_WIDTH / 2], [body]
+            x += TAP_WIDTH
+        else:
+            island["column_x"], island["gate_x"] = [x + SD / 2], []
+            for net, length in island["gates"]:
+                island["gate_x"].append((x + SD, x + SD + length, net))
+                x += SD + length
+                island["column_x"].append(x + SD / 2)
+            x += SD
+        island["end"] = x
+        x += BREAK
+    right = x - BREAK
+
+    # diffusion, taps and implants
+    inner = "psdm" if kind == "p" else "nsdm"
+    outer = "nsdm" if kind == "p" else "psdm"
+    for island in islands:
+        tap = island.get("tap")
+        w = tallest if tap else island["w"]
+        drawing.box("tap" if tap else "diff", island["x"], bottom, island["end"], bottom + w)
+        left = island["x"] - (IMPLANT if island is islands[0] else BREAK / 2)
+        end = island["end"] + (IMPLANT if island is islands[-1] else BREAK / 2)
+        drawing.box(outer if tap else inner, left, bottom - IMPLANT, end, top + IMPLANT)
+        for cx, net in zip(island["column_x"], island["columns"]):
+            foot = drawing.column(cx, bottom, bottom + w, 0.12 if tap else 0.06)
+            drawing.box("met1", cx - STRAP / 2, foot, cx + STRAP / 2, sd_y[net] + VIA / 2 + 0.085)
+            straps.append((cx, sd_y[net], net))
+        if tap:
+            continue
+        for gx0, gx1, net in island["gate_x"]:
+            gx = nm((gx0 + gx1) / 2) / 1000
+            drawing.box("poly", gx0, bottom - POLY_FOOT, gx1, bottom + w + ENDCAP)
+            drawing.box("licon", gx - CUT / 2, bottom - GATE_CUT[0], gx + CUT / 2, bottom - GATE_CUT[1])
+            drawing.box("mcon", gx - CUT / 2, bottom - GATE_CUT[0], gx + CUT / 2, bottom - GATE_CUT[1])
+            drawing.box("li", gx - CUT / 2 - 0.08, bottom - GATE_LI[0], gx + CUT / 2 + 0.08, bottom - GATE_LI[1])
+            drawing.box("met1", gx - STRAP / 2, gate_y[net] - VIA / 2 - 0.085, gx + STRAP / 2, bottom - GATE_STRAP)
+            straps.append((gx, gate_y[net], net))
+        if island["lvt"]:
+            drawing.box("lvtn", island["gate_x"][0][0] - VT, bottom - VT,
+                        island["gate_x"][-1][1] + VT, bottom + w + VT)
+    first_gate = devices[0]["gate_x"][0][0]
+    last_gate = devices[-1]["gate_x"][-1][1]
+    drawing.box("npc", first_gate - 0.1, bottom - NPC[0], last_gate + 0.1, bottom - NPC[1])
+
+    tracks = list(gate_y.items()) + list(sd_y.items())
+    row_top = top + 0.5 + len(sd_nets) * TRACK_PITCH
+    well = (-WELL, bottom - WELL, right + WELL, top + WELL)
+    return {"straps": straps, "tracks": tracks, "top": row_top, "right": right, "well": well}
+
+
+def draw_cell(name, spec):
+    ports, devices = read_subckt(name)
+    drawing = Drawing(name)
+    orders = [(kind, expand(order, spec["aliases"], devices)) for kind, order in spec["rows"]]
+    count = {}
+    for _, order in orders:
+        for word in order.split():
+            count[word] = count.get(word, 0) + 1
+    rows = []
+    for kind, order in orders:
+        fingers = fingers_of(order, spec["aliases"], devices, kind, count)
+        rows.append({"kind": kind, "islands": islands_of(fingers)})
+    drawn = {finger for _, order in orders for finger in order.split()} - {"D", "|"}
+    missing = set(devices) - {spec["aliases"][alias] for alias in drawn}
+    if missing:
+        raise SystemExit(f"core.py: {name} leaves out {' '.join(sorted(missing))}")
+
+    y = 0.0
+    placed = []
+    for row in rows:
+        placed.append(place_row(drawing, row, y))
+        placed[-1]["kind"] = row["kind"]
+        y = placed[-1]["top"] + 0.3
+
+    # one n-well over every p row
+    wells = [item["well"] for item in placed if item["kind"] == "p"]
+    if wells:
+        drawing.box("nwell", min(w[0] for w in wells), min(w[1] for w in wells),
+                    max(w[2] for w in wells), max(w[3] for w in wells))
+
+    # met2 tracks and met3 trunks
+    tracks = [(net, y, item) for item in placed for net, y in item["tracks"]]
+    count = {}
+    for net, _, _ in tracks:
+        count[net] = count.get(net, 0) + 1
+    trunk_nets = [net for net in ports] + sorted(net for net in count if count[net] > 1 and net not in ports)
+    right = max(item["right"] for item in placed) + 1.0
+    trunk_x = {net: right + k * TRUNK_PITCH for k, net in enumerate(trunk_nets)}
+    for net in ports:
+        if net not in count:
+            raise SystemExit(f"core.py: port {net} of {name} reaches no device")
+    for net, y, item in tracks:
+        xs = [x for x, yy, n in item["straps"] if n == net and abs(yy - y) < 1e-6]
+        if net in trunk_x:
+            xs.append(trunk_x[net])
+            drawing.square("via2", trunk_x[net], y, VIA2)
+        for x in xs:
+            if x != trunk_x.get(net):
+                drawing.square("via", x, y, VIA)
+        drawing.box("met2", min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
+    for net, x in trunk_x.items():
+        ys = [y for n, y, _ in tracks if n == net]
+        low, high = min(ys) - 0.25, max(max(ys) + 0.25, min(ys) + 0.75)
+        drawing.box("met3", x - TRUNK / 2, low, x + TRUNK / 2, high)
+        if net in ports:
+            drawing.label(net, x, (low + high) / 2)
+    return drawing
+
+
+# ============================================================================
+# ncore
+# ============================================================================
+# Rows run from vss upwards. Each word is one finger of the aliased device,
+# D is a dummy on the row's rail, sized like its nearest finger, and | is a
+# body tap. Odd finger counts are mirrored with the two halves of a pair
+# exchanged, which keeps their centroids within a quarter finger.
+NCORE = {
+    "aliases": {
+        "qa": "charge_tail_a", "qb": "charge_tail_b", "ta": "tail_a", "tb": "tail_b",
+        "sa": "sw_tail_a", "sb": "sw_tail_b",
+        "pa": "inp_a", "na": "inn_a", "pb": "inp_b", "nb": "inn_b",
+        "cpa": "casn_p_a", "cna": "casn_n_a", "cpb": "casn_p_b", "cnb": "casn_n_b",
+        "kpa": "casp_p_a", "kna": "casp_n_a", "kpb": "casp_p_b", "knb": "casp_n_b",
+        "wa": "sw_load_a", "wb": "sw_load_b",
+        "fna": "load_fix_n_a", "fpa": "load_fix_p_a", "fnb": "load_fix_n_b", "fpb": "load_fix_p_b",
+        "mna": "load_cm_n_a", "mpa": "load_cm_p_a", "mnb": "load_cm_n_b", "mpb": "load_cm_p_b",
+        "ga": "charge_fix_a", "gb": "charge_fix_b", "ha": "charge_cm_a", "hb": "charge_cm_b",
+    },
+    "rows": [
+        ("n", "D qa qa qa qa qa qa | qa qa qa qa qa qa qa D"),
+        ("n", "D qb qb qb qb qb qb | qb qb qb qb qb qb qb D"),
+        ("n", "D ta ta tb tb tb tb ta ta | ta ta tb tb tb tb ta D"),
+        ("n", "D tb ta ta ta ta tb tb | tb tb ta ta ta ta tb tb D"),
+        ("n", "D pa na nb pb pb nb na pa D"),
+        ("n", "D cpa cnb cpb cna D sa sb"),
+        ("p", "D kpa knb kpb kna D wa wa wb wb"),
+        ("p", "D fna fpa fnb fpb fpb fnb | fpa fna fna fpa fnb fpb D"),
+        ("p", "D fpb fnb fpa fna fna fpa | fnb fpb fpb fnb fpa fna D"),
+        ("p", "D mna mpa mnb mpb mpb mnb mpa | mna mna mpa mnb mpb mpb mnb mpa | mna mna mpa mnb mpb mnb mpa D"),
+        ("p", "D mna mpb mnb mpb mna mpa mpa | mna mpb mnb mnb mpb mna mpa | mpa mna mpb mnb mnb mpb mna mpa D"),
+        ("p", "D ga ga ga ga ga ha ha ha | ha ha ha ha ha ha ha ha D"),
+        ("p", "D hb hb hb hb hb hb hb hb | hb hb hb gb gb gb gb gb D"),
+    ],
+}
+
+# ============================================================================
+# pcore
+# ============================================================================
+PCORE = {
+    "aliases": {
+        "wa": "sw_tail_a", "wb": "sw_tail_b", "ta": "tail_a", "tb": "tail_b",
+        "pa": "in_p_a", "na": "in_n_a", "pb": "in_p_b", "nb": "in_n_b",
+        "kna": "casp_n_a", "kpa": "casp_p_a", "knb": "casp_n_b", "kpb": "casp_p_b",
+        "cna": "casn_n_a", "cpa": "casn_p_a", "cnb": "casn_n_b", "cpb": "casn_p_b",
+        "fna": "fix_n_a", "fpa": "fix_p_a", "fnb": "fix_n_b", "fpb": "fix_p_b",
+        "mna": "cm_n_a", "mpa": "cm_p_a", "mnb": "cm_n_b", "mpb": "cm_p_b",
+        "da": "dum_fix_a", "db": "dum_fix_b",
+        "sna": "sw_load_n_a", "spa": "sw_load_p_a", "snb": "sw_load_n_b", "spb": "sw_load_p_b",
+    },
+    "rows": [
+        ("n", "D sna spa spb snb D"),
+        ("n", "D da db fpb fpa mpb mnb fna fnb fnb mpa fna mna mna mnb"
+              " | mpb mpa mpa fpa mna fpb fpb fpa mpb mnb fna fnb db da D"),
+        ("n", "D cna cpa cnb cpb cpb cnb cpa cna D"),
+        ("p", "D kna kpa knb kpb kpb knb kpa kna kna knb | kpb kpa kpa kna kpb knb knb kpb kna kpa D"),
+        ("p", "D pa na nb pb pb nb na pa | pa na nb pb pb nb na pa D"),
+        ("p", "D ta ta tb tb tb tb ta ta ta ta tb tb | tb tb ta ta ta ta tb tb tb tb ta ta D"
+              " | wa wa wa wa wa wa wb wb wb wb wb wb"),
+    ],
+}
+
+# ============================================================================
+# ncmfb
+# ============================================================================
+NCMFB = {
+    "aliases": {
+        "ta": "tail_p_a", "ua": "tail_n_a", "tb": "tail_p_b", "ub": "tail_n_b",
+        "q": "charge_tail_b", "sa": "sw_tail_a", "sb": "sw_tail_b",
+        "spa": "sense_p_a", "rpa": "ref_p_a", "sna": "sense_n_a", "rna": "ref_n_a",
+        "spb": "sense_p_b", "rpb": "ref_p_b", "snb": "sense_n_b", "rnb": "ref_n_b",
+        "xa": "diode_a", "xb": "diode_b", "ya": "dummy_a", "yb": "dummy_b",
+        "ca": "cas_dio_a", "cb": "cas_dio_b", "ea": "cas_dum_a", "eb": "cas_dum_b",
+        "k": "charge_diode_b", "wa": "sw_load_a", "wb": "sw_load_b",
+    },
+    "rows": [
+        ("n", "D q*5 | q*5 D | sa sb"),
+        ("n", "D ta ua tb ub ub tb ua | ta ta ua tb ub ub tb | ua ta ta ua tb ub D"),
+        ("n", "D ub tb ua ta ta ua | tb ub ub tb ua ta ta | ua tb ub ub tb ua ta D"),
+        ("n", "D spa spa rpa spa spa snb snb rnb snb snb spb spb rpb spb spb sna sna rna sna sna D"),
+        ("p", "D k k xa xb xb xa xa xb | xb xa xa xb xb xa k D"),
+        ("p", "D ya ya yb yb yb yb ya ya | ya ya yb yb yb yb ya ya D"),
+        ("p", "D ya ya yb yb yb yb ya ya | ya ya yb yb yb yb ya ya D"),
+        ("p", "D ya ya yb yb yb yb ya ya | ya ya yb yb yb yb ya ya D"),
+        ("p", "D ca cb D | D ea eb D | wa*8 wb*8"),
+    ],
+}
+
+# ============================================================================
+# pcmfb
+# ============================================================================
+PCMFB = {
+    "aliases": {
+        "wa": "sw_tail_a", "wb": "sw_tail_b",
+        "t1a": "tail_1_a", "t2a": "tail_2_a", "t1b": "tail_1_b", "t2b": "tail_2_b",
+        "spa": "sense_p_a", "rpa": "ref_1_a", "sna": "sense_n_a", "rna": "ref_2_a",
+        "spb": "sense_p_b", "rpb": "ref_1_b", "snb": "sense_n_b", "rnb": "ref_2_b",
+        "xa": "dio_cmp_a", "xb": "dio_cmp_b", "ua": "dio_dump_a", "ub": "dio_dump_b",
+        "k": "dum_cmp_b", "ca": "sw_cmp_a", "da": "sw_dump_a", "cb": "sw_cmp_b", "db": "sw_dump_b",
+    },
+    "rows": [
+        ("n", "D ua ub ub xa k xb ua ua ub D ca da db cb"),
+        ("p", "D t1a t2a t1b t2b t2b t1b t2a t1a D wa wa wb wb"),
+        ("p", "D spa spa rpa spa spa snb snb rnb snb snb spb spb rpb spb spb sna sna rna sna sna D"),
+    ],
+}
+
+CELLS = {"ncore": NCORE, "pcore": PCORE, "ncmfb": NCMFB, "pcmfb": PCMFB}
+
+
+# ============================================================================
+# Output
+# ============================================================================
+def write_png(gds, png):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+    if os.path.exists(lyp):
+        view.load_layer_props(lyp)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image_with_options(png, 800, 600, 0, 0, 0, db.DBox(), False)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="draw the leaf cells of the Logta core")
+    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    parser.add_argument("--gds", default=os.path.join(ROOT, "build", "layout"))
+    parser.add_argument("--png", default=os.path.join(ROOT, "doc"))
+    args = parser.parse_args()
+    os.makedirs(args.gds, exist_ok=True)
+    for name in args.cells:
+        drawing = draw_cell(name, CELLS[name])
+        gds = os.path.join(args.gds, f"{name}.gds")
+        drawing.layout.write(gds)
+        if args.png:
+            write_png(gds, os.path.join(args.png, f"layout_{name}.png"))
+        box = drawing.cell.dbbox()
+        print(f"{name}: {box.width():.2f} x {box.height():.2f} um, {gds}")
+
+
+if __name__ == "__main__":
+    main()
