@@ -30,7 +30,7 @@ endif
 RUN := $(PYTHON) scripts/run_bench.py --corner $(CORNER) --vdd $(VDD) --temp $(TEMP)
 LP  := $(if $(filter full,$(MODE)),0,1)
 
-.PHONY: sim sweep step test clean
+.PHONY: sim sweep step crossings test clean
 
 # ============================================================================
 # Targets
@@ -43,6 +43,19 @@ sweep:
 
 step:
 	$(RUN) step
+
+# Each block's shortest bench at the crossing corners, outside CI
+CROSSINGS := ss_cold_high ff_hot_low ff_rc_high ss_rc_low
+crossings:
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  for bench in ac cmloop targets trip power function; do \
+	    at=""; case $$bench in ac|cmloop) at="--at lp=1,0" ;; esac; \
+	    signoff sim bench/crossings.toml $$bench --corner $$corner --samples 0 $$at \
+	      --out build/crossings/$$bench-$$corner > build/crossings/$$bench-$$corner.log 2>&1 || exit 1; \
+	    grep -v '^Not a sign-off' build/crossings/$$bench-$$corner.log; \
+	  done; \
+	done
 
 test:
 	$(PYTHON) -m unittest discover -s tests -v
