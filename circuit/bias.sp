@@ -64,9 +64,13 @@ XMsrc_casn       nb_casn    nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_
 * line reservoirs
 * ============================================================================
 * The lines into switched segments carry about 2 pF, so the gate charge a
-* segment takes or returns at switching moves them by a few mV only.
+* segment takes or returns at switching moves them by a few mV only. The
+* cascode lines need it most: a turning-on segment pulls its input drains
+* down by 0.4 V through the cascodes' Cgs.
 XMres_tail       vss        nb_tail    vss        vss   sky130_fd_pr__nfet_01v8_lvt  w=40    l=8    nf=4  ad=11.6  as=11.6  pd=82.32  ps=82.32  ; about 2 pF on nb_tail
 XMres_load       vdd        nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=40    l=8    nf=4  ad=11.6  as=11.6  pd=82.32  ps=82.32  ; about 2 pF on nb_load
+XMres_casn       vss        nb_casn    vss        vss   sky130_fd_pr__nfet_01v8_lvt  w=40    l=8    nf=4  ad=11.6  as=11.6  pd=82.32  ps=82.32  ; about 2 pF on nb_casn
+XMres_casp       vdd        nb_casp    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=40    l=8    nf=4  ad=11.6  as=11.6  pd=82.32  ps=82.32  ; about 2 pF on nb_casp
 
 * ============================================================================
 * wire estimates
