@@ -44,6 +44,16 @@ sweep:
 step:
 	$(RUN) step
 
+# Drawn core: GDS under build/layout, pictures under doc
+CORE_CELLS := ncore pcore ncmfb pcmfb
+.PHONY: layout pex
+layout:
+	$(PYTHON) layout/core.py $(CORE_CELLS)
+
+pex: layout
+	signoff extract signoff/core.toml $(CORE_CELLS)
+	signoff sim signoff/core.toml ac --corner tt --out build/pex/ac
+
 # Each block's shortest bench at the crossing corners, outside CI
 CROSSINGS := ss_cold_high ff_hot_low ff_rc_high ss_rc_low
 crossings:

@@ -72,15 +72,18 @@ def read_subckt(name):
     with open(os.path.join(ROOT, "circuit", f"{name}.sp")) as handle:
         text = handle.read()
     text = re.sub(r"\n\+", " ", text)
-    ports, devices = [], {}
+    ports, devices, inside = [], {}, False
     for line in text.splitlines():
         line = line.split(";")[0].strip()
         words = line.split()
         if not words or line.startswith("*"):
             continue
-        if words[0].lower() == ".subckt" and words[1] == name:
-            ports = words[2:]
-        elif words[0].upper().startswith("XM"):
+        if words[0].lower() == ".subckt":
+            inside = words[1] == name
+            ports = words[2:] if inside else ports
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].upper().startswith("XM"):
             params = dict(word.split("=") for word in words[6:] if "=" in word)
             device = Device(words[0][2:], words[1:5], words[5], params)
             devices[device.name] = device
@@ -123,8 +126,8 @@ def fingers_of(order, aliases, devices, kind, count):
             fingers.append(Finger(Dummy(like[0]), like[1], body))
         else:
             device, width = fingers_of_device(name, aliases, devices, count)
-            if device.kind != kind:
-                raise SystemExit(f"core.py: {device.name} is not {kind}-channel")
+            if device.kind != kind or device.body != body:
+                raise SystemExit(f"core.py: {device.name} is not a {kind}-channel device on {body}")
             fingers.append(Finger(device, width, body))
     return fingers
 
@@ -327,19 +330,26 @@ def draw_cell(name, spec):
     for net, _, _ in tracks:
         count[net] = count.get(net, 0) + 1
     trunk_nets = [net for net in ports] + sorted(net for net in count if count[net] > 1 and net not in ports)
-    right = max(item["right"] for item in placed) + 1.0
-    trunk_x = {net: right + k * TRUNK_PITCH for k, net in enumerate(trunk_nets)}
+    # Each trunk takes the free slot nearest the median of its net's straps,
+    # so that the tracks stay short.
+    trunk_x, taken = {}, set()
+    for net in trunk_nets:
+        xs = sorted(x for item in placed for x, _, n in item["straps"] if n == net)
+        wanted = round(xs[len(xs) // 2] / TRUNK_PITCH)
+        slot = min((k for k in range(wanted - 400, wanted + 400) if k >= 1 and k not in taken),
+                   key=lambda k: abs(k - wanted))
+        taken.add(slot)
+        trunk_x[net] = slot * TRUNK_PITCH
     for net in ports:
         if net not in count:
             raise SystemExit(f"core.py: port {net} of {name} reaches no device")
     for net, y, item in tracks:
         xs = [x for x, yy, n in item["straps"] if n == net and abs(yy - y) < 1e-6]
+        for x in xs:
+            drawing.square("via", x, y, VIA)
         if net in trunk_x:
             xs.append(trunk_x[net])
             drawing.square("via2", trunk_x[net], y, VIA2)
-        for x in xs:
-            if x != trunk_x.get(net):
-                drawing.square("via", x, y, VIA)
         drawing.box("met2", min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
     for net, x in trunk_x.items():
         ys = [y for n, y, _ in tracks if n == net]
