@@ -168,3 +168,64 @@ its cause and the fix that stands in the sources. Figures are at tt (1.80 V,
    -1.13) at checkpoint pairs that straddled a hand-over, where the output
    also steps by the change of input offset between the cores. Such pairs
    now give no gain figure.
+
+4 Corners, mismatch and hand-over
+---------------------------------
+
+The entries below were met while closing the rows at the four corners of
+the limits and with fixed-seed mismatch. Each figure names the bench and
+corner that gave it, from ``signoff sim signoff/logta.toml BENCH``.
+
+4.1 Operating points from the transient fallback
+   Every small-signal bench first took its operating point from ngspice's
+   transient fallback, and at the window points of the ac sweep the supply
+   current was 38.3 uA against 60.3 uA from a converged DC solution
+   (``ac`` at tt, 1.71 V, 0.80 V). Two causes were found. The off segments
+   leave their tail and drain nodes on junction leakage alone, where gmin
+   and source stepping stall, and the select block's logic nodes had no
+   nodeset. ``bench/states.sp`` now sets every logic node of the detector
+   and select block from the expected state and adds a 1 TOhm shunt on
+   every node. The ac sweep also takes the state from the level where it
+   lies clear of a trip band, because a nodeset carried over from the point
+   before contradicted the only DC solution at 0.80 and 0.84 V.
+
+4.2 Loop targets spread by mirror Vds
+   The NMOS-core loop target (``targets``) had 19 mV sigma over 30 samples
+   and moved from -7.2 mV at ss_cold to +1.3 mV at ff_hot. A sensitivity
+   run that offset each gate by 1 mV put 80 % of the variance in the small
+   bias mirrors of the tail and CMFB tail lines (W of 0.8 to 2.1 um). Wider
+   mirrors brought the sigma to 10 mV. The corner spread came from diodes
+   that ran at 0.3 to 0.5 V of Vds while the devices they copy ran at 0.25
+   to 0.43 V. The load and CMFB diodes now sit under a replica of the core
+   cascode so they run at the loads' own Vsd, the tail, CMFB tail and load
+   devices have L of 2 um, the CMFB pairs split one fifth to the vocm side,
+   and the always-on a-segment CMFB has switch replicas. The target then
+   lies within -3.5 and +4.7 mV over the four corners and 0.75 to 0.92 V,
+   with 4.9 mV sigma for the a segment and 3.4 mV for the full core.
+
+4.3 A tail mirror in another length
+   Moving only the bias-side tail diode and its source to L of 2 um, with
+   the core tail left at 1 um, dropped the core tail from 12 to 4.7 uA,
+   because the threshold differs between the two lengths in weak inversion.
+   A mirror and the device it copies now always share L.
+
+4.4 A cascode line pulled to the rail
+   After the NMOS load line was widened four times, its 0.8 um source into
+   the NMOS cascode stack was scaled with it to 3.2 um. The stack's 1 uA
+   sink could not take the 2.5 uA, so nb_casn rose to 1.74 V, the NMOS
+   cascodes went into triode and the gain fell to 36 dB wherever the NMOS
+   core was on (``ac`` at tt). The source is back at 0.8 um, which gives
+   0.63 uA on the wider diode.
+
+4.5 Turn-on kick from the tail's channel charge
+   With the tail at 48/2 um the NMOS core's turn-on kicked the output
+   common mode by +27 to +30 mV about 7 ns after the edge, and the PMOS
+   core's turn-off by +26 to +28 mV (function bench at tt). At turn-on the
+   tail's channel draws its charge from the pair's source node, which
+   jumps by 0.6 V and holds the pair off for 4 ns while the loads already
+   conduct. At turn-off the PMOS tail node dumps its charge through the
+   pair while the loads switch off. A 2 pF reservoir on each cascode line
+   moved the kick by less than 2 mV. Each switch driver now skews its two
+   lines: the sinking side of a segment asserts at once and the sourcing
+   side a few nanoseconds later, and in the PMOS core the loads release
+   only after the tail. The kick fell to 7.5 to 9.6 mV with LP low.
