@@ -2,9 +2,10 @@
 * states.sp   logic state of Xdut from the expected selection
 * ----------------------------------------------------------------------------
 * Parameters from the deck: nsn and nsp (n_sel and p_sel, 0 or 1) and lp.
-* Every logic node of the detector and the select block gets its level, so
-* the operating point converges as a DC solution and never falls back to a
-* transient one that leaves a latch or a stack node between its states.
+* Every logic node of the detector and the select block, and each
+* comparator's latch, gets its level, so the operating point converges as
+* a DC solution and never falls back to a transient one that leaves a latch
+* or a stack node between its states.
 .param ns_ctrl={1 - lp*nsn*nsp} ns_nfull={nsn*(1 - lp*nsn*nsp)} ns_pfull={nsp*(1 - lp*nsn*nsp)}
 
 * detector
@@ -13,6 +14,8 @@
 + v(xdut.xwindet.xfilter_n.ramp)={(1-nsn)*vdd} v(xdut.xwindet.xfilter_n.held_b)={nsn*vdd} v(xdut.xwindet.xfilter_n.held)={(1-nsn)*vdd}
 + v(xdut.xwindet.raw_p)={(1-nsp)*vdd} v(xdut.xwindet.above_p)={(1-nsp)*vdd}
 + v(xdut.xwindet.xfilter_p.ramp)={nsp*vdd} v(xdut.xwindet.xfilter_p.held_b)={(1-nsp)*vdd} v(xdut.xwindet.xfilter_p.held)={nsp*vdd}
++ v(xdut.xwindet.xabove_n.drain_ref)={0.8*nsn} v(xdut.xwindet.xabove_n.drain_in)={0.8*(1-nsn)} v(xdut.xwindet.xabove_n.stage)={(1-nsn)*vdd}
++ v(xdut.xwindet.xabove_p.drain_ref)={0.8*(1-nsp)} v(xdut.xwindet.xabove_p.drain_in)={0.8*nsp} v(xdut.xwindet.xabove_p.stage)={nsp*vdd}
 
 * select block and switch lines
 .nodeset v(xdut.xselect.both_b)={(1-nsn*nsp)*vdd} v(xdut.xselect.lp_b)={(1-lp)*vdd} v(xdut.xselect.ctrl)={ns_ctrl*vdd}

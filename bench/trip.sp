@@ -30,6 +30,12 @@ Xwindet  vdd vss inp inn vrefn vrefp cb_tail n_sel p_sel  windet
 Cn_sel   n_sel  0     20f
 Cp_sel   p_sel  0     20f
 
+* Gear integration and a tight truncation-error limit. With the defaults
+* the solver steps over the deglitch Schmitt trigger edges in 5 ns strides,
+* rings or lands on a half-switched state, and shows select edges that a
+* 10 ns step does not.
+.option method=gear trtol=1
+
 .control
 set wr_singlescale
 set wr_vecnames
