@@ -37,13 +37,13 @@ Einn   inn    cm     held  0  0.5
 .subckt logta_open vdd vss inp inn outp outn drain_p drain_n vocm vrefn vrefp ibias lp n_sel p_sel
 Xbias    vdd vss ibias vocm
 +        nb_tail nb_casn nb_casp nb_load nb_cmtail
-+        pb_tail pb_casp pb_casn pb_load pb_cmtail cb_tail  bias
++        pb_tail pb_casp pb_casn pb_load pb_dref cb_tail  bias
 Xncore   vdd vss inp inn drain_p drain_n nb_tail nb_casn nb_casp nb_load cmn
 +        n_en n_en_b n_full n_full_b  ncore
 Xncmfb   vdd vss outp outn vocm cmn nb_cmtail nb_casp n_full n_full_b  ncmfb
-Xpcore   vdd vss inp inn drain_p drain_n pb_tail pb_casp pb_casn pb_load cmp
+Xpcore   vdd vss inp inn drain_p drain_n pb_tail pb_casp pb_casn pb_load pb_dref cmp
 +        p_en p_en_b p_full p_full_b  pcore
-Xpcmfb   vdd vss outp outn vocm cmp pb_cmtail p_full p_full_b  pcmfb
+Xpcmfb   vdd vss outp outn vocm cmp pb_tail pb_casn p_full p_full_b  pcmfb
 Xwindet  vdd vss inp inn vrefn vrefp cb_tail n_sel p_sel  windet
 Xselect  vdd vss n_sel p_sel lp
 +        n_en n_en_b n_full n_full_b p_en p_en_b p_full p_full_b  select

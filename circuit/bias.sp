@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 .subckt bias vdd vss ibias vocm
 + nb_tail nb_casn nb_casp nb_load nb_cmtail
-+ pb_tail pb_casp pb_casn pb_load pb_cmtail cb_tail
++ pb_tail pb_casp pb_casn pb_load pb_dref cb_tail
 
 * ============================================================================
 * reference and line groups
@@ -14,7 +14,7 @@
 XMref     ibias  ibias  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45 as=1.45 pd=10.58 ps=10.58  ; 10 uA at gm/Id near 15
 
 Xlines_n  vdd vss ibias vocm nb_tail nb_casn nb_casp nb_load nb_cmtail  bias_n
-Xlines_p  vdd vss ibias vocm pb_tail pb_casp pb_casn pb_load pb_cmtail  bias_p
+Xlines_p  vdd vss ibias vocm pb_tail pb_casp pb_casn pb_load pb_dref    bias_p
 Xlines_c  vdd vss ibias cb_tail                                        bias_c
 .ends bias
 
@@ -82,69 +82,85 @@ Cw_nb_load       nb_load    vss        5f               ; wire estimate
 Cw_nb_cmtail     nb_cmtail  vss        5f               ; wire estimate
 .ends bias_n
 
-.subckt bias_p vdd vss nref vocm pb_tail pb_casp pb_casn pb_load pb_cmtail
+.subckt bias_p vdd vss nref vocm pb_tail pb_casp pb_casn pb_load pb_dref
 
 * ============================================================================
 * NMOS mirrors from nref
 * ============================================================================
 * Each output is a series stack of reference-sized units, because a single
 * narrow device mirrors nref with about 20 % spread over the corners.
-XMmir_tail_1    pb_tail    nref       tail_1     vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58  ; 9 units in series, 1 uA
-XMmir_tail_2    tail_1     nref       tail_2     vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58  ; reference-sized unit
-XMmir_tail_3    tail_2     nref       tail_3     vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58  ; reference-sized unit
-XMmir_tail_4    tail_3     nref       tail_4     vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58  ; reference-sized unit
-XMmir_tail_5    tail_4     nref       tail_5     vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58  ; reference-sized unit
-XMmir_tail_6    tail_5     nref       tail_6     vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58  ; reference-sized unit
-XMmir_tail_7    tail_6     nref       tail_7     vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58  ; reference-sized unit
-XMmir_tail_8    tail_7     nref       tail_8     vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58  ; reference-sized unit
-XMmir_tail_9    tail_8     nref       vss        vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58  ; reference-sized unit
+XMmir_tail_1    pb_tail    nref       tail_1     vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58 ; 3 units in series, 3 uA
+XMmir_tail_2    tail_1     nref       tail_2     vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58 ; reference-sized unit
+XMmir_tail_3    tail_2     nref       vss        vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58 ; reference-sized unit
 
-XMmir_cmtail_1  pb_cmtail  nref       cmtail_1   vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58  ; 9 units in series, 1 uA
-XMmir_cmtail_2  cmtail_1   nref       cmtail_2   vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58  ; reference-sized unit
-XMmir_cmtail_3  cmtail_2   nref       cmtail_3   vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58  ; reference-sized unit
-XMmir_cmtail_4  cmtail_3   nref       cmtail_4   vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58  ; reference-sized unit
-XMmir_cmtail_5  cmtail_4   nref       cmtail_5   vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58  ; reference-sized unit
-XMmir_cmtail_6  cmtail_5   nref       cmtail_6   vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58  ; reference-sized unit
-XMmir_cmtail_7  cmtail_6   nref       cmtail_7   vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58  ; reference-sized unit
-XMmir_cmtail_8  cmtail_7   nref       cmtail_8   vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58  ; reference-sized unit
-XMmir_cmtail_9  cmtail_8   nref       vss        vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58  ; reference-sized unit
+XMmir_dref_1    dref_g     nref       dref_1     vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58 ; 5 units in series, 1.8 uA
+XMmir_dref_2    dref_1     nref       dref_2     vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58 ; reference-sized unit
+XMmir_dref_3    dref_2     nref       dref_3     vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58 ; reference-sized unit
+XMmir_dref_4    dref_3     nref       dref_4     vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58 ; reference-sized unit
+XMmir_dref_5    dref_4     nref       vss        vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58 ; reference-sized unit
 
-XMmir_casp_1    pb_casp    nref       casp_1     vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58  ; 8 units in series, 1.1 uA
-XMmir_casp_2    casp_1     nref       casp_2     vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58  ; reference-sized unit
-XMmir_casp_3    casp_2     nref       casp_3     vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58  ; reference-sized unit
-XMmir_casp_4    casp_3     nref       casp_4     vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58  ; reference-sized unit
-XMmir_casp_5    casp_4     nref       casp_5     vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58  ; reference-sized unit
-XMmir_casp_6    casp_5     nref       casp_6     vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58  ; reference-sized unit
-XMmir_casp_7    casp_6     nref       casp_7     vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58  ; reference-sized unit
-XMmir_casp_8    casp_7     nref       vss        vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58  ; reference-sized unit
-
+XMmir_casp_1    pb_casp    nref       casp_1     vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58 ; 9 units in series, 1 uA
+XMmir_casp_2    casp_1     nref       casp_2     vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58 ; reference-sized unit
+XMmir_casp_3    casp_2     nref       casp_3     vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58 ; reference-sized unit
+XMmir_casp_4    casp_3     nref       casp_4     vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58 ; reference-sized unit
+XMmir_casp_5    casp_4     nref       casp_5     vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58 ; reference-sized unit
+XMmir_casp_6    casp_5     nref       casp_6     vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58 ; reference-sized unit
+XMmir_casp_7    casp_6     nref       casp_7     vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58 ; reference-sized unit
+XMmir_casp_8    casp_7     nref       casp_8     vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58 ; reference-sized unit
+XMmir_casp_9    casp_8     nref       vss        vss       sky130_fd_pr__nfet_01v8_lvt  w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58 ; reference-sized unit
 
 * ============================================================================
-* PMOS tail lines
+* PMOS tail line
 * ============================================================================
-XMrsw_tail      tail_rep   vss        vdd        vdd       sky130_fd_pr__pfet_01v8      w=2     l=0.35       ad=0.58   as=0.58   pd=4.58   ps=4.58   ; tail switch replica
-XMdio_tail      pb_tail    pb_tail    tail_rep   vdd       sky130_fd_pr__pfet_01v8_lvt  w=4.4   l=1          ad=1.276  as=1.276  pd=9.38   ps=9.38   ; one core tail finger
-XMrsw_cmtail    cmtail_rep vss        vdd        vdd       sky130_fd_pr__pfet_01v8      w=2     l=0.35       ad=0.58   as=0.58   pd=4.58   ps=4.58   ; cmfb switch replica
-XMdio_cmtail    pb_cmtail  pb_cmtail  cmtail_rep vdd       sky130_fd_pr__pfet_01v8_lvt  w=4     l=1          ad=1.16   as=1.16   pd=8.58   ps=8.58   ; one cmfb tail finger
+* Every PMOS current source of the PMOS core and its CMFB mirrors this diode.
+* The lvt device above the drain holds the diode near 0.25 V of Vsd, inside
+* the 0.15 to 0.75 V that the core tails see over the corners and the range.
+XMrsw_tail      tail_sw    vss        vdd        vdd       sky130_fd_pr__pfet_01v8      w=7     l=0.35 nf=2  ad=1.015  as=2.03   pd=7.58   ps=15.16 ; tail switch drop
+XMdio_tail      tail_x     pb_tail    tail_sw    vdd       sky130_fd_pr__pfet_01v8      w=15    l=1    nf=3  ad=2.9    as=2.9    pd=21.16  ps=21.16 ; three core tail fingers
+XMlvl_tail      pb_tail    pb_tail    tail_x     vdd       sky130_fd_pr__pfet_01v8_lvt  w=1.5   l=1          ad=0.435  as=0.435  pd=3.58   ps=3.58 ; strong inversion, sets the diode Vsd
 
 * ============================================================================
 * NMOS load and cascode lines
 * ============================================================================
-XMsrc_load      pb_casn    pb_tail    vdd        vdd       sky130_fd_pr__pfet_01v8_lvt  w=4.4   l=1          ad=1.276  as=1.276  pd=9.38   ps=9.38   ; 1 uA into the casn stack
-XMrep_casn      pb_casn    pb_casn    pb_load    vss       sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5  nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   ; sixth of core density, load Vds
-XMdio_load      pb_load    pb_load    load_rep   vss       sky130_fd_pr__nfet_01v8_lvt  w=1.22  l=1          ad=0.354  as=0.354  pd=3.02   ps=3.02   ; core load density
-XMrsw_load      load_rep   vdd        vss        vss       sky130_fd_pr__nfet_01v8      w=0.667 l=0.35       ad=0.193  as=0.193  pd=1.913  ps=1.913  ; load switch replica
+* The long triode device puts the load drains near 0.32 V. The load diode
+* runs under a cascode replica at the loads' own Vds, and its source copies
+* the tail diode's switch drop and Vsd, so the fixed share tracks the tail.
+XMrsw_src_load  load_sw_p  vss        vdd        vdd       sky130_fd_pr__pfet_01v8      w=14    l=0.35 nf=4  ad=2.03   as=3.045  pd=15.16  ps=22.74 ; tail switch drop
+XMsrc_load      load_top   pb_tail    load_sw_p  vdd       sky130_fd_pr__pfet_01v8      w=30    l=1    nf=6  ad=4.35   as=5.8    pd=31.74  ps=42.32 ; six tail fingers, 6 uA, area for matching
+XMlvl_load      pb_load    pb_tail    load_top   vdd       sky130_fd_pr__pfet_01v8_lvt  w=1.5   l=1          ad=0.435  as=0.435  pd=3.58   ps=3.58 ; as XMlvl_tail
+XMcas_load      pb_load    pb_casn    load_x     vss       sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5  nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16 ; core cascode density
+XMdio_load      load_x     pb_load    load_sw    vss       sky130_fd_pr__nfet_01v8      w=24    l=4    nf=12 ad=3.48   as=4.06   pd=27.48  ps=32.06 ; fixed load density
+XMrsw_load      load_sw    vdd        vss        vss       sky130_fd_pr__nfet_01v8      w=5     l=0.35       ad=1.45   as=1.45   pd=10.58  ps=10.58 ; load switch drop
+XMsrc_casn      pb_casn    pb_tail    vdd        vdd       sky130_fd_pr__pfet_01v8      w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58 ; 1 uA
+XMdio_casn      pb_casn    pb_casn    split_casn vss       sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.5        ad=0.58   as=0.58   pd=4.58   ps=4.58 ; core cascode finger
+XMsplit_casn    split_casn pb_casn    vss        vss       sky130_fd_pr__nfet_01v8      w=0.42  l=6          ad=0.1218 as=0.1218 pd=1.42   ps=1.42 ; triode, about 0.37 V
 
 * ============================================================================
-* PMOS cascode line, tracks vocm
+* booster reference
 * ============================================================================
-* casp_mid follows vocm. The replica has its own n-well, so the core cascode
-* (n-well on vdd) sits above it by its body effect plus the density ratio,
-* which puts the input drains near vocm + 0.22 V.
-XMsrc_casp      casp_top   pb_tail    vdd        vdd       sky130_fd_pr__pfet_01v8_lvt  w=8.8   l=1    nf=2  ad=1.276  as=2.552  pd=9.38   ps=18.76  ; 2 uA, follower takes half
-XMfollow        vss        vocm       casp_top   casp_top  sky130_fd_pr__pfet_01v8_lvt  w=2.9   l=1          ad=0.841  as=0.841  pd=6.38   ps=6.38   ; vocm follower, n-well on source
-XMshift         casp_mid   casp_mid   casp_top   casp_top  sky130_fd_pr__pfet_01v8_lvt  w=4     l=1    nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   ; cancels the follower Vsg
-XMrep_casp      pb_casp    pb_casp    casp_mid   casp_mid  sky130_fd_pr__pfet_01v8_lvt  w=16    l=1.5  nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16  ; half core density, own n-well
+* pb_dref is vocm plus 1.8 uA through the poly resistor. The follower and
+* the diode carry equal currents, so their Vsg cancel. The drop is set for
+* 0.975 V at ff and 85 C with low resistors, where the pair and cascode
+* share the least headroom, and stays at 1.02 V or less with high resistors,
+* where the booster tails are shortest of Vsd.
+XMsrc_dref      dref_top   pb_tail    vdd        vdd       sky130_fd_pr__pfet_01v8      w=30    l=1    nf=6  ad=4.35   as=5.8    pd=31.74  ps=42.32 ; follower and diode, about 3 uA each
+XMfol_dref      vss        vocm       dref_top   dref_top  sky130_fd_pr__pfet_01v8_lvt  w=8     l=1    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16 ; own n-well
+XMdio_dref      pb_dref    dref_g     dref_top   dref_top  sky130_fd_pr__pfet_01v8_lvt  w=8     l=1    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16 ; matches XMfol_dref
+XRshift         pb_dref    dref_g     vss       sky130_fd_pr__res_high_po    w=1     l=270                                    ; 88 kOhm
+
+* ============================================================================
+* cascode gate hold line
+* ============================================================================
+* A core cascode replica at the a-segment density with its source on
+* pb_dref, the level that each booster output starts from at turn-on.
+XMrep_casp      pb_casp    pb_casp    pb_dref    vdd       sky130_fd_pr__pfet_01v8_lvt  w=10    l=0.5  nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16 ; core cascode fingers
+
+* ============================================================================
+* line reservoirs
+* ============================================================================
+XMres_load      vss        pb_load    vss        vss       sky130_fd_pr__nfet_01v8_lvt  w=40    l=8    nf=4  ad=5.8    as=8.7    pd=41.16  ps=61.74 ; about 2 pF on pb_load
+XMres_dref      vss        pb_dref    vss        vss       sky130_fd_pr__nfet_01v8_lvt  w=20    l=8    nf=2  ad=2.9    as=5.8    pd=20.58  ps=41.16 ; about 1 pF on pb_dref
+XMres_casp      vdd        pb_casp    vdd        vdd       sky130_fd_pr__pfet_01v8      w=20    l=8    nf=2  ad=2.9    as=5.8    pd=20.58  ps=41.16 ; about 1 pF on pb_casp
 
 * ============================================================================
 * wire estimates
@@ -153,7 +169,7 @@ Cw_pb_tail      pb_tail    vss        5f            ; wire estimate
 Cw_pb_casp      pb_casp    vss        5f            ; wire estimate
 Cw_pb_casn      pb_casn    vss        5f            ; wire estimate
 Cw_pb_load      pb_load    vss        5f            ; wire estimate
-Cw_pb_cmtail    pb_cmtail  vss        5f            ; wire estimate
+Cw_pb_dref      pb_dref    vss        5f            ; wire estimate
 
 .ends bias_p
 

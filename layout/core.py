@@ -41,6 +41,7 @@ VT          = 0.18    # lvtn around a gate
 ENDCAP      = 0.13
 MIN_WIDTH   = 0.42    # narrowest lvt finger with a model
 GRID        = 0.005
+RAILS       = {"p": "vdd", "n": "vss"}
 
 # gate contact below the diffusion, offsets from its bottom edge
 POLY_FOOT   = 0.55
@@ -112,9 +113,8 @@ class Dummy:
         self.l, self.lvt, self.kind = like.l, like.lvt, like.kind
 
 
-def fingers_of(order, aliases, devices, kind, count):
+def fingers_of(order, aliases, devices, kind, body, count):
     names = order.split()
-    body = "vdd" if kind == "p" else "vss"
     real = [index for index, name in enumerate(names) if name not in ("D", "|")]
     fingers = []
     for index, name in enumerate(names):
@@ -133,12 +133,16 @@ def fingers_of(order, aliases, devices, kind, count):
 
 
 def expand(order, aliases, devices):
-    """Write out NAME* as nf fingers and NAME*K as K fingers."""
+    """Write out (GROUP)*K as K copies, NAME* as nf fingers, NAME*/K as nf/K and NAME*K as K."""
+    order = re.sub(r"\(([^()]*)\)\*(\d+)", lambda match: " ".join([match.group(1)] * int(match.group(2))), order)
     words = []
     for word in order.split():
         name, star, times = word.partition("*")
-        if star:
-            words += [name] * (int(times) if times else devices[aliases[name]].nf)
+        nf = devices[aliases[name]].nf if star else 1
+        if times.startswith("/"):
+            words += [name] * (nf // int(times[1:]))
+        elif star:
+            words += [name] * (int(times) if times else nf)
         else:
             words.append(word)
     return " ".join(words)
@@ -219,8 +223,7 @@ class Drawing:
 
 def place_row(drawing, row, y0):
     """Draw one row of fingers with its tracks; return its straps and top."""
-    kind, islands = row["kind"], row["islands"]
-    body = "vdd" if kind == "p" else "vss"
+    kind, body, islands = row["kind"], row["body"], row["islands"]
     devices = [island for island in islands if not island.get("tap")]
     gate_nets, sd_nets = [], []
     for island in devices:
@@ -297,16 +300,19 @@ def place_row(drawing, row, y0):
 def draw_cell(name, spec):
     ports, devices = read_subckt(name)
     drawing = Drawing(name)
-    orders = [(kind, expand(order, spec["aliases"], devices)) for kind, order in spec["rows"]]
+    orders = []
+    for kind, order, *body in spec["rows"]:
+        body = body[0] if body else RAILS[kind]
+        orders.append((kind, body, expand(order, spec["aliases"], devices)))
     count = {}
-    for _, order in orders:
+    for _, _, order in orders:
         for word in order.split():
             count[word] = count.get(word, 0) + 1
     rows = []
-    for kind, order in orders:
-        fingers = fingers_of(order, spec["aliases"], devices, kind, count)
-        rows.append({"kind": kind, "islands": islands_of(fingers)})
-    drawn = {finger for _, order in orders for finger in order.split()} - {"D", "|"}
+    for kind, body, order in orders:
+        fingers = fingers_of(order, spec["aliases"], devices, kind, body, count)
+        rows.append({"kind": kind, "body": body, "islands": islands_of(fingers)})
+    drawn = {finger for _, _, order in orders for finger in order.split()} - {"D", "|"}
     missing = set(devices) - {spec["aliases"][alias] for alias in drawn}
     if missing:
         raise SystemExit(f"core.py: {name} leaves out {' '.join(sorted(missing))}")
@@ -315,8 +321,13 @@ def draw_cell(name, spec):
     placed = []
     for row in rows:
         placed.append(place_row(drawing, row, y))
-        placed[-1]["kind"] = row["kind"]
+        placed[-1]["kind"] = row["kind"] if row["body"] == RAILS[row["kind"]] else row["body"]
         y = placed[-1]["top"] + 0.3
+
+    # a well of its own for each p row on a body other than vdd
+    for item in placed:
+        if item["kind"] not in RAILS:
+            drawing.box("nwell", *item["well"])
 
     # one n-well over every p row
     wells = [item["well"] for item in placed if item["kind"] == "p"]
@@ -399,26 +410,44 @@ NCORE = {
 # ============================================================================
 # pcore
 # ============================================================================
+# NMOS rows first, then the booster pairs in their own wells, then the
+# rows on vdd. Each cmp unit sits on two mirrored places, so every unit
+# has the row's centroid.
 PCORE = {
     "aliases": {
         "wa": "sw_tail_a", "wb": "sw_tail_b", "ta": "tail_a", "tb": "tail_b",
+        "da": "dum_tail_a", "db": "dum_tail_b", "bn": "btail_n", "bp": "btail_p",
         "pa": "in_p_a", "na": "in_n_a", "pb": "in_p_b", "nb": "in_n_b",
         "kna": "casp_n_a", "kpa": "casp_p_a", "knb": "casp_n_b", "kpb": "casp_p_b",
         "cna": "casn_n_a", "cpa": "casn_p_a", "cnb": "casn_n_b", "cpb": "casn_p_b",
         "fna": "fix_n_a", "fpa": "fix_p_a", "fnb": "fix_n_b", "fpb": "fix_p_b",
-        "mna": "cm_n_a", "mpa": "cm_p_a", "mnb": "cm_n_b", "mpb": "cm_p_b",
-        "da": "dum_fix_a", "db": "dum_fix_b",
+        "mna1": "cm_n_a1", "mna2": "cm_n_a2", "mna3": "cm_n_a3",
+        "mpa1": "cm_p_a1", "mpa2": "cm_p_a2", "mpa3": "cm_p_a3",
+        "mnb1": "cm_n_b1", "mnb2": "cm_n_b2", "mnb3": "cm_n_b3",
+        "mpb1": "cm_p_b1", "mpb2": "cm_p_b2", "mpb3": "cm_p_b3",
+        "xa": "dum_fix_a", "xb": "dum_fix_b", "ya": "dum_cm_a", "yb": "dum_cm_b",
         "sna": "sw_load_n_a", "spa": "sw_load_p_a", "snb": "sw_load_n_b", "spb": "sw_load_p_b",
+        "rn": "bref_n", "en": "bsense_n", "rp": "bref_p", "ep": "bsense_p",
+        "gn": "bdio_n", "mn": "bmir_n", "gp": "bdio_p", "mp": "bmir_p",
+        "wrn": "bref_sw_n", "whn": "bhold_sw_n", "wrp": "bref_sw_p", "whp": "bhold_sw_p",
+        "hn": "gate_hold_n", "hp": "gate_hold_p",
     },
     "rows": [
-        ("n", "D sna spa spb snb D"),
-        ("n", "D da db fpb fpa mpb mnb fna fnb fnb mpa fna mna mna mnb"
-              " | mpb mpa mpa fpa mna fpb fpb fpa mpb mnb fna fnb db da D"),
-        ("n", "D cna cpa cnb cpb cpb cnb cpa cna D"),
-        ("p", "D kna kpa knb kpb kpb knb kpa kna kna knb | kpb kpa kpa kna kpb knb knb kpb kna kpa D"),
-        ("p", "D pa na nb pb pb nb na pa | pa na nb pb pb nb na pa D"),
-        ("p", "D ta ta tb tb tb tb ta ta ta ta tb tb | tb tb ta ta ta ta tb tb tb tb ta ta D"
-              " | wa wa wa wa wa wa wb wb wb wb wb wb"),
+        ("n", "D ya*/2 yb*/2 | mna1 mpa1 mnb1 mpb1 mpb2 | mnb2 mpa2 mna2 mna3 mpa3 mnb3 mpb3"
+              " | mpb3 mnb3 mpa3 mna3 mna2 mpa2 mnb2 | mpb2 mpb1 mnb1 mpa1 mna1 | yb*/2 ya*/2 D"),
+        ("n", "D xa* | fna*/4 | fpa*/4 fpb*/4 | fnb*/4 fnb*/4 | fpb*/4 fpa*/4 | fna*/4 D"),
+        ("n", "D fpb*/4 | fnb*/4 fna*/4 | fpa*/4 fpa*/4 | fna*/4 fnb*/4 | fpb*/4 | xb* D"),
+        ("n", "D cna cpa cnb cpb cpb cnb cpa cna D | sna*4 spa*4 spb*4 snb*4 | hn hp"
+              " | D mn gn gn mn | mp gp gp mp D"),
+        ("p", "D (rn rn en en)*4 | (en en rn rn)*4 D", "bs_n"),
+        ("p", "D (rp rp ep ep)*4 | (ep ep rp rp)*4 D", "bs_p"),
+        ("p", "D (kna knb kpa kpb kpb kpa knb kna)*2 | (kna knb kpa kpb kpb kpa knb kna)*2 D"
+              " | wrn whn whp wrp"),
+        ("p", "D (pa na nb pb pb nb na pa)*2 | (pa na nb pb pb nb na pa)*2 D"),
+        ("p", "D (pb nb na pa pa na nb pb)*2 | (pb nb na pa pa na nb pb)*2 D"),
+        ("p", "D bn*/2 ta*/2 | tb*/2 bp*/2 D"),
+        ("p", "D bp*/2 tb*/2 | ta*/2 bn*/2 D"),
+        ("p", "D wa* da*/2 | da*/2 | db*/2 | db*/2 wb* D"),
     ],
 }
 
@@ -451,19 +480,28 @@ NCMFB = {
 # ============================================================================
 # pcmfb
 # ============================================================================
+# Sense and reference devices are drawn at twice their nf, in fingers of one
+# width. The second sense row is the first one reversed, so every device is
+# point symmetric about the centre of the pair of rows.
 PCMFB = {
     "aliases": {
-        "wa": "sw_tail_a", "wb": "sw_tail_b",
+        "wa": "sw_tail_a", "wb": "sw_tail_b", "u": "dum_tail_b",
         "t1a": "tail_1_a", "t2a": "tail_2_a", "t1b": "tail_1_b", "t2b": "tail_2_b",
-        "spa": "sense_p_a", "rpa": "ref_1_a", "sna": "sense_n_a", "rna": "ref_2_a",
-        "spb": "sense_p_b", "rpb": "ref_1_b", "snb": "sense_n_b", "rnb": "ref_2_b",
-        "xa": "dio_cmp_a", "xb": "dio_cmp_b", "ua": "dio_dump_a", "ub": "dio_dump_b",
-        "k": "dum_cmp_b", "ca": "sw_cmp_a", "da": "sw_dump_a", "cb": "sw_cmp_b", "db": "sw_dump_b",
+        "spa": "sense_p_a", "r1a": "ref_1_a", "sna": "sense_n_a", "r2a": "ref_2_a",
+        "spb": "sense_p_b", "r1b": "ref_1_b", "snb": "sense_n_b", "r2b": "ref_2_b",
+        "ea": "cas_cmp_a", "fa": "cas_dump_a", "eb": "cas_cmp_b", "fb": "cas_dump_b",
+        "ca1": "dio_cmp_a1", "ca2": "dio_cmp_a2", "cb1": "dio_cmp_b1", "cb2": "dio_cmp_b2",
+        "xa": "dio_dump_a", "xb": "dio_dump_b", "k": "dum_cmp_b",
+        "sca": "sw_cmp_a", "sda": "sw_dump_a", "scb": "sw_cmp_b", "sdb": "sw_dump_b",
     },
     "rows": [
-        ("n", "D ua ub ub xa k xb ua ua ub D ca da db cb"),
-        ("p", "D t1a t2a t1b t2b t2b t1b t2a t1a D wa wa wb wb"),
-        ("p", "D spa spa rpa spa spa snb snb rnb snb snb spb spb rpb spb spb sna sna rna sna sna D"),
+        ("n", "D k ca1 xa xa cb1 xb xb | ca2 xa xa cb2 xb xb"
+              " | xb xb cb2 xa xa ca2 | xb xb cb1 xa xa ca1 k D"),
+        ("n", "D fa ea fb fb eb fa D | sca sda sda sdb sdb scb"),
+        ("p", "D spa*5 sna*2 spa r1a | r2a r1a*2 r2a sna*4 r2a | spb*5 snb*2 spb r1b | r2b r1b*2 r2b snb*4 r2b D"),
+        ("p", "D r2b snb*4 r2b r1b*2 r2b | r1b spb snb*2 spb*5 | r2a sna*4 r2a r1a*2 r2a | r1a spa sna*2 spa*5 D"),
+        ("p", "D t1a t2a t2a t1a | t1b t2b t2b t1b | t1a t2a t2b t1b"
+              " | t1b t2b t2a t1a | t1b t2b t2b t1b | t1a t2a t2a t1a D | u* | wa* wb*"),
     ],
 }
 
