@@ -30,7 +30,7 @@ endif
 RUN := $(PYTHON) scripts/run_bench.py --corner $(CORNER) --vdd $(VDD) --temp $(TEMP)
 LP  := $(if $(filter full,$(MODE)),0,1)
 
-.PHONY: sim sweep step crossings test clean
+.PHONY: sim sweep step crossings margins test clean
 
 # ============================================================================
 # Targets
@@ -53,6 +53,7 @@ layout:
 pex: layout
 	signoff extract signoff/core.toml $(CORE_CELLS)
 	signoff sim signoff/core.toml ac --corner tt --out build/pex/ac
+	signoff sim signoff/logta.toml step --corner tt --out build/pex/step
 
 # Each block's shortest bench at the crossing corners, outside CI
 CROSSINGS := ss_cold_high ff_hot_low ff_rc_high ss_rc_low
@@ -66,6 +67,10 @@ crossings:
 	    grep -v '^Not a sign-off' build/crossings/$$bench-$$corner.log; \
 	  done; \
 	done
+
+# Vds - Vdsat of the core devices at the binding cases
+margins:
+	$(PYTHON) scripts/margins.py
 
 test:
 	$(PYTHON) -m unittest discover -s tests -v

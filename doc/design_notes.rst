@@ -229,3 +229,73 @@ corner that gave it, from ``signoff sim signoff/logta.toml BENCH``.
    lines: the sinking side of a segment asserts at once and the sourcing
    side a few nanoseconds later, and in the PMOS core the loads release
    only after the tail. The kick fell to 7.5 to 9.6 mV with LP low.
+
+4.6 Hysteresis lost to the pair's output conductance
+   The comparator rebuilt with a cross-coupled load first gave 2 mV of
+   hysteresis in place of about 11 mV with a 0.5 um pair and a 7/6 load
+   ratio, because the low side's drain sits 0.6 V lower and barrier
+   lowering gives it extra current. A 0.8 um pair with a 5/4 ratio turns
+   the same effect into compensation and gives 10.4 to 12.0 mV over the
+   four corners (``trip``).
+
+4.7 Hysteresis spread by strong-inversion loads
+   Load fingers with W/L of 0.5 or less gave 2.5 to 10.6 mV of hysteresis
+   over process, lowest at ff_hot. Moderate-inversion fingers of
+   0.43/1.2 um hold it within 10.4 to 12.0 mV. They leave 3.2 to 3.4 mV of
+   offset sigma against 3 mV, and the hysteresis of single samples ranges
+   from 4.5 to 22 mV, because larger fingers push the decision delay past
+   40 ns (1 um2 fingers gave 50 ns).
+
+4.8 Extra detector edges from the integrator
+   With the trapezoidal rule and a 50 ns step limit the trip bench stepped
+   over the deglitch Schmitt trigger's edges and rang or stopped
+   half-switched, which counted as extra edges. The trip bench integrates
+   with Gear's method and ``trtol=1``, at no cost in run time.
+
+4.9 Operating point on the comparator latch's balanced solution
+   Nodesets on the comparator output no longer chose a state once the
+   hysteresis came from the load, because the output does not feed back
+   into the latch. At points inside a trip band the operating point landed
+   on the latch's unstable balanced solution (raw_n at half supply). The
+   latch nodes have their own nodesets in ``bench/states.sp``.
+
+4.10 Single-ended comparator output at ss_cold
+   A 0.42/1 um pull-down against a 0.56 uA source gave 0.6 mV of hysteresis
+   and a 20 mV centre shift at ss_cold. The output stage is now a mirror of
+   one load finger per side into a small PMOS mirror, then an inverter.
+
+5 Layout
+--------
+
+5.1 Latch-up distance
+   Rows of long fingers (L of 2 to 4 um) left diffusion 35 to 45 um from
+   the nearest tap, which Magic flags (LU.2, LU.3) and the KLayout deck
+   does not. Tap columns sit inside each row, so no stretch is longer than
+   about 25 um.
+
+5.2 Contacts off the grid
+   A finger width of 4.4/3 um put contact centres off the 5 nm grid, and
+   rounding each edge gave 0.165 um cuts and an uneven pitch. Each cut's
+   centre is snapped and the half size added, and the first cut of a
+   column is snapped so that the pitch stays exact.
+
+5.3 A device drawn in the wrong row
+   One alias was written twice in a placement table, so the table kept the
+   second meaning and a PMOS cascode was drawn in an NMOS row. The script
+   now checks each device's channel type and body net against its row.
+
+5.4 A net split by a skipped via
+   Once the met3 trunks moved to the median position of their nets' straps,
+   a trunk could land on a strap of its own net, whose via was then skipped,
+   and LVS found a PMOS-core net in two pieces. The via is always drawn.
+
+5.5 Extracted against schematic from different netlists
+   The extracted gain first looked 20 dB below the schematic with the NMOS
+   core on. The two runs had used different bias netlists (nb_casn at 1.74
+   against 1.24 V, note 4.4), not different layouts. Both views are now
+   compared from one commit.
+
+5.6 Booster pairs on their own wells
+   The PMOS core's booster pairs have their bodies on their own sources.
+   A row can now name its own body, and each PMOS row on another body gets
+   its own n-well with taps on that net.
