@@ -264,6 +264,54 @@ corner that gave it, from ``signoff sim signoff/logta.toml BENCH``.
    and a 20 mV centre shift at ss_cold. The output stage is now a mirror of
    one load finger per side into a small PMOS mirror, then an inverter.
 
+4.11 Common-mode pole on the PMOS core's load line
+   With its CMFB-controlled NMOS loads at L of 4 um the line cmp carried
+   about 1.8 pF against 40 uS of diode gm, a pole near 3.5 MHz, and the
+   common-mode loop kept 22 deg with the PMOS core alone (``cmloop`` at tt).
+   The CMFB share is now built of L 2 um units and the CMFB a segment runs
+   at 6 uA, which gives 71 deg there.
+
+4.12 Loop targets drifting with the instance width
+   The PMOS-core loop target moved by +6.6 mV at ff_hot because the kit's
+   corner threshold shift scales with the inverse width of each instance, so
+   a two-finger diode and a six-finger load do not track. The CMFB share of
+   the loads is now built from instances identical to the CMFB diode.
+
+4.13 PMOS tail mirrors 7 % high
+   Mirrors of pb_tail without a copy of the tail switch lost 3 mV of drop,
+   which moved the PMOS-core target by -4 mV at ss_cold. The mirrors now
+   carry switch replicas and level devices at equal density. One level
+   device (XMlvl_load, W 1.5 um) still runs at twice the density of the
+   tail's and puts the target at +9 to +10.6 mV at ss_hot (``targets``,
+   ss_hot, commit e0dd9c1). A run outside sign-off with W 3 um and two
+   fingers gave +1.9 to +3.6 mV; that change is not in the netlist yet.
+
+4.14 Target sigma from a separate CMFB tail line
+   The PMOS CMFB tails first had a line of their own, whose series stacks
+   and diode alone gave 2.6 of the 4.55 mV target sigma. They now mirror
+   pb_tail, and the a-segment target sigma is 4.6 mV over 30 samples.
+
+4.15 PMOS-core hand-over kick of 61 mV
+   With L 2 um tails the PMOS core's turn-on dropped its tail node by 0.9 V
+   through the channel charge, and its loads kicked pb_load by 75 mV, so
+   the function bench counted 18 errors at tt. The tails are L 1 um again,
+   pb_load has a reservoir of about 2 pF and the charge dummies were
+   resized. The function bench then gave no error at tt.
+
+4.16 Reference generators starved at ss_cold
+   The pb_dref and pb_casp generators first left their devices 0.04 to
+   0.12 V of Vsd at ss_cold. The follower is wider and the cascode replica
+   hangs directly on pb_dref.
+
+4.17 Common-mode phase margin lost to the cmn pole
+   The NMOS-core CMFB changes of note 4.2 (L 2 um loads in the CMFB share,
+   cascoded diodes, one-fifth split) were checked on the targets bench only.
+   The larger cmn line lowered its pole, and the common-mode loop with the
+   NMOS core on kept 41.7 to 44.4 deg, and 38.2 deg in the window with LP
+   low, against 55 deg (``cmloop``, extracted core, commit e0dd9c1). The
+   row stands open; every change to a CMFB is now checked on ``cmloop`` as
+   well as on ``targets``.
+
 5 Layout
 --------
 

@@ -160,3 +160,205 @@ The cases below held for the plan when they were raised.
      - function; row ``handover_cm``.
      - cmn 1.2870 V with its core on and off. The hand-over excursion that
        remains comes from segment charge, not from the lines.
+
+4 Review of the first circuit
+-----------------------------
+
+The first complete circuit was reviewed on its netlists, its sign-off run
+and extra simulations at the four corners and at the crossings of the
+specified ranges. The table lists the findings, the fix that stands, and
+the row that covers each. Results name the run that gave them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 16 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - F1
+     - The PMOS pair leaves saturation at 0.72 V at ff, 85 C and 1.71 V
+       (Vsd 0.134 V against Vdsat 0.145 V); gain 40.1 dB, 42.6 dB at
+       ff_hot.
+     - high
+     - Regulated PMOS cascodes in the PMOS core, with the input drains held
+       at a reference that tracks vocm (section 6), and a table of each
+       core device's Vds - Vdsat at the binding cases.
+     - rows ``gain``, ``window_end_gain``, ``gain_fast_low_supply``,
+       ``function``.
+     - Gain 63.1 dB worst, at ff_hot, LP low (``signoff run signoff/logta.toml``, extracted core, commit e0dd9c1); 63.1 dB on the drawn core alone (``signoff run signoff/core.toml``). Margins in ``doc/margins.rst``. Met.
+   * - F2
+     - LP-high UGF 21.9 / 27.9 / 34.8 MHz across the range, max over min
+       1.63 at tt and 2.34 at ff_hot.
+     - medium
+     - Full PMOS-core gm matched to the NMOS core's at every corner.
+     - row ``ugf_flatness`` (at most 1.2).
+     - 1.036 at tt to 1.139 at ff_hot (``signoff run signoff/logta.toml``, extracted core, commit e0dd9c1). Met.
+   * - F3
+     - With mismatch the two CMFB loops hold the output common mode at
+       0.812 and 0.873 V; 14 to 15 mV low at ss_cold without mismatch.
+     - high
+     - Large bias mirrors, diodes run at the Vds of the devices they copy,
+       L of 2 um tails and loads, one-fifth reference split in the CMFB
+       pairs (design note 4.2).
+     - bench ``targets``: rows ``cmfb_target_error``,
+       ``cmfb_target_mismatch``, ``cmfb_target_mismatch_full``;
+       ``function_mismatch`` at tt, ss_cold and ff_hot.
+     - NMOS-core loop within -1.4 and +6.8 mV, PMOS-core loop -18 to -22 mV on the extracted core, three-sigma difference 41.3 mV, and function_mismatch 0 to 36 errors (``signoff run signoff/logta.toml``, extracted core, commit e0dd9c1). Open: the layout splits some PMOS-core and PMOS-CMFB devices into fingers of another model bin.
+   * - F4
+     - The NMOS core's turn-on kicks the output common mode by 31 mV at
+       ff_hot with LP low, and n_sel toggles three times.
+     - high
+     - Switch lines skewed so each segment sinks before it sources
+       (design note 4.5).
+     - rows ``handover_cm`` and ``function``.
+     - 33.7 mV at tt to 55.5 mV at ff_hot (``signoff run signoff/logta.toml``, extracted core, commit e0dd9c1), with 12 extra select transitions at ff_hot. Open: the skew closed the NMOS core's kick (7.5 to 9.6 mV at tt before the regulated PMOS core), and the regulated PMOS core's whole-core turn-on and turn-off are not closed yet.
+   * - F5
+     - Hysteresis from a unit switched by the output; offset sigma 4.2 mV;
+       trip-band centres move +7 mV from tt to ff_hot.
+     - medium
+     - Cross-coupled pair in the comparator's load, reference side built
+       from the same split devices as the signal side, 0.8 um pair.
+     - rows ``hysteresis``, ``trip_guard`` and ``trip_edges`` (30 samples)
+       at every corner.
+     - Hysteresis 10.4 (ff_hot) to 11.9 mV (ss_hot); with 30 samples at tt every trip point lies within 14.1 mV of its reference and no extra edge appears (``signoff run signoff/logta.toml``, commit e0dd9c1). With 30 samples at ss_cold, ss_hot and ff_hot, from ``signoff sim signoff/logta.toml trip --samples 30`` on the same comparator, 15.6 mV worst and no extra edge. Offset sigma 3.2 to 3.4 mV against 3 mV. Met, but the offset target.
+   * - F6
+     - Every small-signal operating point came from the transient
+       fallback; 39.6 and 85.0 uA against 61.4 uA, a select node at 3.0 V.
+     - medium
+     - Nodesets for every logic node and latch from the expected state
+       (``bench/states.sp``), a 1 TOhm shunt on every node, states decided
+       clear of the trip bands (design note 4.1).
+     - every small-signal bench; signoff notes any fallback.
+     - Every operating point of ac, acends, cmloop, speed and power converges as a DC solution (``signoff run signoff/logta.toml``, extracted core, commit e0dd9c1). The step bench's loop-gain points still fall back 3 to 7 times a run. Partly met.
+   * - F7
+     - The step bench's own loop gain is 29.5 to 33.6 dB, so the
+       closed-loop gain error is 2.5 to 5 %.
+     - low
+     - No row of the specification; reported as a figure of the
+       datasheet.
+     - ``step`` loop-gain runs.
+     - Loop phase margin 70.1 to 82.2 deg (``signoff run signoff/logta.toml``, extracted core, commit e0dd9c1); the loaded gain was not measured again.
+
+5 Review of the revised budgets
+-------------------------------
+
+The revised budgets were worked through once more by hand. The table keeps
+the findings and what covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 14 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - B1
+     - The PMOS core's pair and cascode share 0.13 V of margin at
+       outp 0.84 V and 0.08 V at 0.89 V, which sizing alone does not turn
+       into 55 dB.
+     - high
+     - Regulated cascodes (section 6).
+     - rows ``gain_fast_low_supply`` and ``gain`` at ff_hot.
+     - See F1.
+   * - B2
+     - A weak-inversion PMOS cascode of L 1.5 um puts the input-drain pole
+       near 28 MHz.
+     - medium
+     - Short cascodes (L 0.5 um) with the boost for output resistance.
+     - row ``phase_margin``.
+     - Phase margin 70.2 deg worst, ss_hot, LP low (``signoff run signoff/logta.toml``, extracted core, commit e0dd9c1). Met.
+   * - B3
+     - The loop-target rule was written for full cores; a-segment loops
+       scatter more, and the PMOS tail's Vds moves its target by 8 mV.
+     - high
+     - The rule applies to segment loops; targets taken over each core's
+       own range.
+     - rows ``cmfb_target_error`` and ``cmfb_target_mismatch``.
+     - See F3.
+   * - B4
+     - Trip budget 27.7 mV against 17 mV at ff_hot.
+     - high
+     - Symmetric reference side, hysteresis 10 to 12 mV.
+     - row ``trip_guard`` at every corner.
+     - See F5.
+   * - B5
+     - Loop UGF is 0.32 times the amplifier's, so a 10 to 12 MHz amplifier
+       leaves 370 to 414 ns of settling budget.
+     - medium
+     - Worst-corner LP-high UGF of 18 MHz or more.
+     - rows ``ugf`` and ``settling``.
+     - LP-high UGF 24.1 MHz worst (ss_hot), settling 290.6 ns worst (ss_hot) (``signoff run signoff/logta.toml``, extracted core, commit e0dd9c1). Met.
+
+6 Review of the regulated cascodes
+----------------------------------
+
+The regulated PMOS cascodes were planned as one booster per side: a
+five-transistor OTA with a PMOS-lvt pair comparing the shared input-drain
+node with a reference dref (vocm + 0.16 V), an NMOS mirror load and its
+output on the cascode gates, switched with the core, with the cascode gates
+clamped to the bias line while the core is off. One reviewer who had only
+the specification and the plan worked it through with device sweeps of the
+kit's models before it was built. The findings and what was done with each
+follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 14 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - G1
+     - At ff, 85 C, 1.71 V the boosted PMOS side holds only 3 to 8 MOhm
+       (pair at Vsd 0.12 V, gm/gds 6.8), so 55 dB needs the NMOS side of
+       the PMOS core to hold 9.4 MOhm, which no budget set.
+     - medium
+     - NMOS loads of the PMOS core at L of 4 um (fixed share) and 2 um (CMFB share) with cascodes, so the NMOS side carries the output resistance that the boosted PMOS side lacks at this corner.
+     - rows ``gain_fast_low_supply`` and ``gain``.
+     - 62.4 dB worst at ff, 85 C, 1.71 V (row ``gain_fast_low_supply``, ``signoff run signoff/logta.toml``, extracted core, commit e0dd9c1), with a booster gain of about 30 dB, not 40. Met.
+   * - G2
+     - The booster tail is starved at ss_cold, 1.71 V (Vsd 71 mV against
+       a Vdsat of 114 mV), 1.28 of 2.5 uA.
+     - medium
+     - Booster pair of 80/1 um per device in weak inversion and a booster tail of L 2 um with no series switch, so the tail keeps its Vdsat plus margin at ss_cold.
+     - ``ac`` at ss_cold.
+     - Booster tail Vsd 0.130 V against a Vdsat of 0.079 V at ss_cold, ICM 0.86 V (schematic operating point).
+   * - G3
+     - The booster UGF is 15 to 24 MHz with 120 fF of cascode gates, at or
+       below the loop's closed-loop bandwidth.
+     - medium
+     - Booster pairs of 80 um at about 3 uA; no row separates the booster's own bandwidth, so it is covered through settling and phase margin.
+     - rows ``settling`` and ``phase_margin``.
+     - Booster loop 19 to 24 MHz, 70 to 75 deg (schematic); settling 290.6 ns worst (``signoff run signoff/logta.toml``, extracted core, commit e0dd9c1). The 60 MHz target is not met.
+   * - G4
+     - The drain node cannot stay within 25 mV of a fixed vocm + 0.16 V:
+       12 mV systematic booster offset at ss_cold plus resistor spread and
+       mismatch, about 51 mV.
+     - medium
+     - pb_dref is vocm plus 1.8 uA through an 88 kOhm res_high_po, after a follower and a diode whose Vsg cancel, set for 0.975 V at ff, 85 C with low resistors and 1.02 V or less with high resistors.
+     - ``ac`` at ss_cold and ff_hot.
+     - Booster pair sigma 1.7 mV; a reference from a replica of the pair's limit was not used, because it rises to about 1.28 V at ss_cold and would starve the booster tail by 0.1 V.
+   * - G5
+     - A booster switched off with its core needs 15 to 28 ns to restore
+       its mirror, and the cascode gates drift meanwhile.
+     - medium
+     - Both boosters run in every mode. While the core is off each booster's reference input is switched from pb_dref to its own drain node, and each cascode gate is clamped to pb_casp.
+     - row ``handover_cm``.
+     - Hand-over excursion 33.7 to 55.5 mV (``signoff run signoff/logta.toml``, extracted core, commit e0dd9c1); open under row ``handover_cm``. Tying dn itself to dref was not used, because with the gate held each cascode would pass about 7 uA from pb_dref into the outputs.
+   * - G6
+     - Cascode gates range 0.24 to 0.72 V and step 33 to 41 mV when
+       segment b toggles; the clamp line matches one LP state only.
+     - low
+     - pb_casp is a replica of the cascode at the a-segment density with its source on pb_dref; the remaining step is left to the booster.
+     - row ``handover_cm``.
+     - The gate sits 52 mV off its operating value in full mode at turn-on (schematic); covered by ``handover_cm``, open.

@@ -5,6 +5,9 @@ baseband of a low-IF receiver, whose mixer output common mode moves with its
 gain setting. Two complementary telescopic cores share the outputs: an
 NMOS-input core (nfet_01v8_lvt) for the upper end of the input common-mode
 range and a PMOS-input core (pfet_01v8_lvt, n-well on vdd) for the lower end.
+The PMOS core's cascodes are regulated: one booster amplifier per side holds
+the shared input-drain node at a reference that follows vocm, so the core
+keeps its gain where its pair has only about 0.1 V of Vsd.
 A window detector compares the input common mode with Vref- and Vref+ and
 turns the cores on and off by series switches at the rail ends of their
 legs, so no gate bias line ever leaves its bias. Each core and its
@@ -44,91 +47,148 @@ below gives the top-level ports in the order of the `logta` subcircuit.
 | lp | input | 1 selects low power in the window |
 | n_sel, p_sel | output | detector state, ICM above Vref- and ICM below Vref+ |
 
-## 2 Results at tt
+## 2 Results
 
-The figures below are from the schematic at tt (1.80 V, 27 C), taken by
-`signoff run signoff/logta.toml` at commit 2d85769. The last column gives
-the row's state over the four corners of the limits (tt, ss_cold, ss_hot,
-ff_hot) in the same run.
+The figures below come from one sign-off run, `signoff run
+signoff/logta.toml` at commit e0dd9c1, with the four core cells extracted
+from their layouts (capacitance only) and the bias, detector and select
+blocks on the schematic. Each row gives its worst figure over the four
+corners of the limits (tt 1.80 V 27 C, ss_cold 1.71 V -40 C, ss_hot
+1.71 V 85 C, ff_hot 1.89 V 85 C) and the corner where it falls. The
+schematic column is from runs of the same commit with `--schematic` where
+they were made, and says so where they were not.
 
-| row | limit | at tt | all corners |
-|---|---|---|---|
-| gain, 0.72 to 0.92 V, both modes | >= 55 dB | 59.5 to 62.9 dB | missed: 42.6 dB at ff_hot, 0.72 V |
-| ugf, LP high | >= 10 MHz | 21.7 to 35.4 MHz | met, 15.4 MHz worst |
-| speed_ratio, 0.80 V | >= 1.3 | 1.98 | met, 1.98 worst |
-| phase_margin, both modes | >= 60 deg | 78.4 to 87.3 deg | met, 77.6 deg worst |
-| cm_phase_margin, three regions, both modes | >= 55 deg | 61.0 to 76.8 deg | met, 59.9 deg worst |
-| settling, each edge | <= 400 ns | 223 and 254 ns | met, 326 ns worst (ss_hot) |
-| function_typical | 0 errors | 0 | met |
-| function | 0 errors | 0 | missed: 12 at ff_hot |
-| power, LP high, 0.80 V | <= 0.36 mW | 0.111 mW | tt only |
-| power_full, LP low (reported) | none | 0.166 mW | tt only |
-| offset sigma, 30 samples (stretch) | <= 3 mV | 3.32 mV, missed | tt only |
-| noise, 1 kHz to 10 MHz (stretch) | <= 150 uVrms | 59.8 uVrms | tt only |
-| model_ugf, logic_* | | not built | |
+| row | limit | worst, extracted | where | schematic | state |
+|---|---|---|---|---|---|
+| gain, 0.72 to 0.92 V, both modes | >= 55 dB | 63.1 dB | ff_hot, LP low | not run at this commit | met |
+| ugf, LP high | >= 10 MHz | 24.1 MHz | ss_hot | not run at this commit | met |
+| speed_ratio, 0.80 V | >= 1.3 | 1.87 | ss_hot | not run at this commit | met |
+| phase_margin, both modes | >= 60 deg | 70.2 deg | ss_hot, LP low | not run at this commit | met |
+| cm_phase_margin, three regions, both modes | >= 55 deg | 38.2 deg | tt, LP low, 0.80 V | not run at this commit | missed |
+| settling, each edge | <= 400 ns | 290.6 ns | ss_hot | whole circuit, cores extracted | met |
+| function_typical | 0 errors | 2 | tt | not run at this commit | missed |
+| function | 0 errors | 30 | ff_hot | not run at this commit | missed |
+| power, LP high, 0.80 V | <= 0.36 mW | 0.186 mW | tt | not run at this commit | met |
+| power_full, LP low (reported) | none | 0.260 mW | tt | not run at this commit | reported |
+| offset sigma, 30 samples (stretch) | <= 3 mV | 2.1 mV | tt | not run at this commit | met |
+| noise, 1 kHz to 10 MHz (stretch) | <= 150 uVrms | 57.1 uVrms | tt, LP high, 0.80 V | not run at this commit | met |
+| model_ugf, logic_* | | not built | | | open |
 
 The project adds rows of its own, from the design reviews, to the same
-configuration.
+configuration. They are judged the same way.
 
-| row | limit | at tt | all corners |
-|---|---|---|---|
-| window_end_gain, both cores on at 0.75 and 0.86 V | >= 55 dB | 62.1 to 62.7 dB | missed: 53.4 dB at ff_hot |
-| window_end_phase_margin | >= 60 deg | 78.4 to 84.3 deg | met |
-| gain_fast_low_supply, ff, 85 C, 1.71 V | >= 55 dB | (ff only) | missed: 40.1 dB at 0.72 V |
-| feedback_phase_margin, step bench loop | >= 60 deg | 84.9 to 88.3 deg | met, 84.3 deg worst |
-| handover_cm, output common mode at a hand-over | <= 10 mV | 27.2 mV, missed | missed: 33.3 mV at ff_hot |
-| hysteresis, each comparator | 10 to 16 mV | 14.2 and 14.3 mV | met, 12.8 to 15.3 mV |
-| trip_guard, 30 mismatch samples | <= 17 mV | 18.7 mV, missed | tt only |
-| trip_edges, 30 mismatch samples | 0 | 2 in one sample, missed | tt only |
-| function_mismatch, 8 mismatch samples | 0 errors | up to 60, missed | tt only |
+| row | limit | worst, extracted | where | state |
+|---|---|---|---|---|
+| ugf_flatness, LP high | <= 1.2 | 1.139 | ff_hot | met |
+| window_end_gain, both cores at 0.75 and 0.86 V | >= 55 dB | 66.3 dB | ff_hot | met |
+| window_end_phase_margin | >= 60 deg | 70.2 deg | ss_hot | met |
+| gain_fast_low_supply, ff, 85 C, 1.71 V | >= 55 dB | 62.4 dB | ff, 1.71 V | met |
+| feedback_phase_margin, step bench loop | >= 60 deg | 70.1 deg | ff_hot | met |
+| handover_cm | <= 10 mV | 55.5 mV | ff_hot | missed |
+| hysteresis, each comparator | 10 to 16 mV | 10.4 to 11.9 mV | ff_hot, ss_hot | met |
+| trip_guard, 30 samples | <= 17 mV | 14.1 mV | tt | met at tt; other corners not in this run |
+| trip_edges, 30 samples | 0 | 0 | tt | met at tt; other corners not in this run |
+| function_mismatch, 8 samples | 0 errors | 36 | ff_hot | missed |
+| cmfb_target_error | -5 to 5 mV | -22.0 mV | ss_cold | missed |
+| cmfb_target_mismatch, 30 samples, 3 sigma | -20 to 20 mV | 41.3 mV | tt | missed |
+| cmfb_target_mismatch_full, 30 samples, 3 sigma | -20 to 20 mV | 37.3 mV | tt | missed |
 
 Every row that is not met, and every part that is not built yet, is listed
-with its figure in `signoff/pending`. Design failures met so far are kept in
-`doc/design_notes.rst` and the review findings in `doc/design_review.rst`.
+with its figure in `signoff/pending`. Design failures are kept in
+`doc/design_notes.rst`, the review findings in `doc/design_review.rst`, and
+the core devices' Vds - Vdsat at the binding cases in `doc/margins.rst`.
 
-## 3 Set-up
+## 3 Drawn core
+
+`layout/core.py` draws the four core cells with klayout.db from placement
+tables written per cell: input pairs common-centroid with dummies at the
+row ends, the a and b segments interleaved, the CMFB pairs, tail and load
+mirrors and the diodes they copy matched the same way, body taps inside
+each row, and one metal-2 track per net over each row with a metal-3 trunk
+per net. Every port is labelled on metal 3 in the cell's top.
+`signoff run signoff/core.toml` at commit e0dd9c1 gave the results below,
+with zero DRC errors in both decks and an LVS match for every cell.
+
+| cell | size (um) | area (um2) |
+|---|---|---|
+| ncore | 64.5 x 115.7 | 7462 |
+| pcore | 106.4 x 140.4 | 14939 |
+| ncmfb | 58.2 x 87.3 | 5079 |
+| pcmfb | 78.8 x 56.2 | 4429 |
+
+The extracted core meets `gain` at tt, ss_cold and ff_hot, 63.1 dB worst
+at ff_hot. The pictures are `doc/layout_ncore.png`, `doc/layout_pcore.png`,
+`doc/layout_ncmfb.png` and `doc/layout_pcmfb.png`.
+
+![pcore](doc/layout_pcore.png)
+
+The crossing corners of `bench/crossings.toml` (`make crossings`) were run
+only in part: at ss, -40 C and 1.89 V the ac sweep gave 64.3 to 77.7 dB,
+34.1 MHz or more with LP high, 77.5 deg or more and a flatness of 1.12, and
+the common-mode loop 45.2 deg (the open `cm_phase_margin` row). The other
+benches and the other three crossings (ff, 85 C, 1.71 V; ff with resistors
+and capacitors high; ss with them low) were not run.
+
+## 4 Set-up
 
 The project needs ngspice 45, the SKY130 PDK under `$PDK_ROOT` (sky130A,
-`libs.tech/combined` models), Python 3.11 or later with NumPy, GNU make, and
-`signoff`, the sign-off command installed on the design machine. Two
-commands cover daily use:
+`libs.tech/combined` models), Python 3.11 or later with NumPy and the
+`klayout` module, KLayout, Magic and netgen, GNU make, and `signoff`, the
+sign-off command installed on the design machine. The user commands are
+listed below.
 
-```
-make sim      # gain, UGF and phase margin against ICM, LP high
-make test     # extractor, function-check and Makefile tests
-```
+| command | does | wall time |
+|---|---|---|
+| `make sim` | gain, UGF and phase margin against ICM, LP high | not timed at this commit |
+| `make sweep MODE=full` | the same sweep with LP low | as `make sim` |
+| `make step` | closed-loop step bench | not timed at this commit |
+| `make layout` | draws the four core cells into `build/layout`, pictures into `doc/` | 2.6 s |
+| `make pex` | extracts the cells (capacitance only) and reruns the ac and step benches on them at tt | not timed at this commit |
+| `make margins` | Vds - Vdsat of every core device at the binding cases (`doc/margins.rst`) | 34 s |
+| `make crossings` | each block's shortest bench at the crossing corners, outside CI | not run to its end (section 3) |
+| `make test` | extractor, function-check and Makefile tests | 16 s, 46 tests |
 
 `make sim CORNER=ss VDD=1.71 TEMP=-40` runs another corner (CORNER is one of
-tt, ss, ff, sf, fs, VDD 1.6 to 2.0 V, TEMP -55 to 125 C). `make sweep
-MODE=full` repeats the sweep with LP low and `make step` runs the closed-loop
-step bench. `make sim` at tt took 46 s of wall time and 41 s of one core
-(`time make sim`, commit 761b175).
+tt, ss, ff, sf, fs, VDD 1.6 to 2.0 V, TEMP -55 to 125 C). The times were
+taken with `time` on this machine while other simulations shared its 8
+cores, at commit e0dd9c1.
 
-## 4 Sign-off
+## 5 Sign-off
 
-Sign-off is `signoff run signoff/logta.toml`, which runs every bench under
-`bench/` at every corner of the locked limits and judges each row. Its last
-line is the verdict, and only SIGNOFF PASS is signed off. While rows or
-parts stay in `signoff/pending` the verdict is at best SIGNOFF OPEN. CI
-(`.ci/run`) installs what it uses, runs `make test`, runs `signoff run` on
-every configuration in `signoff/` and prints `signoff/pending`.
+Sign-off runs `signoff run` on each configuration: `signoff/logta.toml`
+judges every row of the locked limits and the project's own rows at every
+corner, with the four core cells extracted from their layouts, and
+`signoff/core.toml` checks the drawn core alone (KLayout and Magic DRC,
+netgen LVS, and the gain row on the extracted core at tt, ss_cold and
+ff_hot). The last line is the verdict, and only SIGNOFF PASS is signed off.
+While rows or parts stay in `signoff/pending` the verdict is at best
+SIGNOFF OPEN. CI (`.ci/run`) installs what it uses, runs `make test` and
+`make layout`, runs `signoff run` on every configuration in `signoff/` and
+prints `signoff/pending`. Planted faults (`tests/faults/`) are applied to a
+copy by the fault check: a crossed b pair in the NMOS core must fail
+`speed_ratio`, and an n-well cut short in the layout must fail DRC.
 
 One bench at one corner runs with
-`signoff sim signoff/logta.toml BENCH --corner tt`.
+`signoff sim signoff/logta.toml BENCH --corner tt` (add `--schematic` for
+the schematic core).
 
-## 5 Sources
+## 6 Sources
+
+The sources are laid out as the table shows.
 
 | path | contents |
 |---|---|
 | `circuit/` | one subcircuit a file: logta, core, ncore, pcore, ncmfb, pcmfb, bias, cmp, windet, select |
-| `bench/` | ngspice decks: ac, acends, speed, cmloop, step, function, power, offset, noise |
-| `scripts/measure.py` | gain, UGF, phase-margin and settling extractors shared by the benches and `make sim` |
+| `bench/` | ngspice decks: ac, acends, speed, cmloop, targets, step, function, trip, power, offset, noise; `states.sp` (operating-point state); `crossings.toml` |
+| `layout/core.py` | draws ncore, pcore, ncmfb and pcmfb on klayout.db |
+| `scripts/measure.py` | gain, UGF, phase-margin, flatness, settling and trip extractors |
 | `scripts/function_check.py` | error count of the function bench |
+| `scripts/margins.py` | writes `doc/margins.rst` |
 | `scripts/run_bench.py` | runs one bench outside sign-off, for the make targets |
-| `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
-| `tests/` | tests of the extractors on RC networks simulated in ngspice |
-| `doc/` | design review table and design notes |
+| `signoff/` | sign-off configurations, the copies of the locked limits, the pending list |
+| `tests/` | tests of the extractors on RC networks simulated in ngspice; planted faults |
+| `doc/` | design review, design notes, device margins, crossing results, layout pictures |
 
 The netlists are maintained by hand. The first cut of the core, CMFB and
 bias files was laid out from sizing tables by a formatting script that is
-not kept.
+not kept, and the placement tables of `layout/core.py` are written by hand.
