@@ -33,8 +33,10 @@ Bsrcp   src_p  0      v = v(scm) + 0.5*v(sd)
 Bsrcn   src_n  0      v = v(scm) - 0.5*v(sd)
 
 * Gear integration, because the trapezoidal rule rings on the supply
-* current through the large bias reservoirs.
-.option method=gear
+* current through the large bias reservoirs. The run starts without an
+* operating point, so it can use the KLU solver, which is about 1.5 times
+* faster here. KLU fails the operating points of the other benches.
+.option method=gear klu
 
 .control
 set wr_singlescale

@@ -3,18 +3,12 @@
 * ----------------------------------------------------------------------------
 
 * ============================================================================
-* complementary switch driver
+* NMOS-core switch driver
 * ============================================================================
-* The true line drives the sinking side of each segment (NMOS tail, or the
-* NMOS loads in the PMOS core) and the complement line the sourcing side.
-* The complement is the NAND of the enable and a copy delayed by a few ns,
-* so a segment starts sinking before it sources. The true line releases
-* when hold does: the PMOS core ties hold to early_b, so its loads stop
-* sinking only after its tail has dumped its charge, and the NMOS core ties
-* it to vdd, because its tail keeps sinking for long enough by itself.
-* Edges from one gate kicked the output common mode by 25 to 30 mV, through
-* the tail's channel charge and the recharge of the load and tail nodes.
-.subckt select_driver vdd vss x hold line line_b early_b
+* The tail follows the enable at once and the loads switch on one delay
+* later, so a segment starts sinking before it sources. Both release
+* together, because the tail keeps sinking for long enough by itself.
+.subckt select_driver_n vdd vss x line line_b
 XMenp       enable   x        vdd      vdd      sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  ; logic
 XMenn       enable   x        vss      vss      sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; logic
 
@@ -24,20 +18,49 @@ XMdel1n     early_b  enable   vss      vss      sky130_fd_pr__nfet_01v8  w=0.42 
 XMdel2p     late     early_b  vdd      vdd      sky130_fd_pr__pfet_01v8  w=0.42 l=2    ad=0.122 as=0.122 pd=1.42  ps=1.42  ; long, slow edge
 XMdel2n     late     early_b  vss      vss      sky130_fd_pr__nfet_01v8  w=0.42 l=2    ad=0.122 as=0.122 pd=1.42  ps=1.42  ; long, slow edge
 
-* true line, asserts at once and releases with hold
-XMlinep1    line     x        vdd      vdd      sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  ; 55 fF well inside 2 ns
-XMlinep2    line     hold     vdd      vdd      sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  ; holds the line after release
-XMlinen1    line     x        line_mid vss      sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  ; stacked, double width
-XMlinen2    line_mid hold     vss      vss      sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  ; stacked, double width
+* tail line, follows the enable at once
+XMlinep     line     x        vdd      vdd      sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  ; 55 fF well inside 2 ns
+XMlinen     line     x        vss      vss      sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 55 fF well inside 2 ns
 
-* complement line, asserts late and releases at once
+* load line, nand of enable and late
 XMcompp1    line_b   enable   vdd      vdd      sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  ; releases at once
 XMcompp2    line_b   late     vdd      vdd      sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  ; logic
 XMcompn1    line_b   enable   comp_mid vss      sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  ; stacked, double width
 XMcompn2    comp_mid late     vss      vss      sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  ; stacked, double width
 Cw_line     line     vss      5f
 Cw_line_b   line_b   vss      5f
-.ends select_driver
+.ends select_driver_n
+
+* ============================================================================
+* PMOS-core switch driver
+* ============================================================================
+* The loads and the tail switch on from the same edge. At turn-off the tail
+* releases one delay after the loads, so the charge that the tail still puts
+* on the drain nodes makes up for what the load nodes draw from the outputs.
+* With the loads held on after the tail, the output common mode dipped by 22
+* to 38 mV at each turn-off.
+.subckt select_driver_p vdd vss x line line_b
+XMenp       enable   x        vdd      vdd      sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  ; logic
+XMenn       enable   x        vss      vss      sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; logic
+
+* delay
+XMdelp      early_b  enable   vdd      vdd      sky130_fd_pr__pfet_01v8  w=0.42 l=2    ad=0.122 as=0.122 pd=1.42  ps=1.42  ; long, slow edge
+XMdeln      early_b  enable   vss      vss      sky130_fd_pr__nfet_01v8  w=0.42 l=2    ad=0.122 as=0.122 pd=1.42  ps=1.42  ; long, slow edge
+XMlatep     late     early_b  vdd      vdd      sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  ; logic
+XMlaten     late     early_b  vss      vss      sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; logic
+
+* load line, follows the enable at once
+XMlinep     line     x        vdd      vdd      sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  ; 55 fF well inside 2 ns
+XMlinen     line     x        vss      vss      sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 55 fF well inside 2 ns
+
+* tail line, nor of enable and late
+XMcompp1    comp_mid enable   vdd      vdd      sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  ; stacked, double width
+XMcompp2    line_b   late     comp_mid vdd      sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  ; stacked, double width
+XMcompn1    line_b   enable   vss      vss      sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; asserts at once
+XMcompn2    line_b   late     vss      vss      sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; holds until late falls
+Cw_line     line     vss      5f
+Cw_line_b   line_b   vss      5f
+.ends select_driver_p
 
 .subckt select vdd vss n_sel p_sel lp n_en n_en_b n_full n_full_b p_en p_en_b p_full p_full_b
 
@@ -82,10 +105,10 @@ XMpfulln2   p_full_m ctrl     vss      vss      sky130_fd_pr__nfet_01v8  w=0.84 
 * ============================================================================
 * switch drivers
 * ============================================================================
-Xn_en       vdd      vss      n_en_x   vdd      n_en     n_en_b   n_en_late_b  select_driver
-Xn_full     vdd      vss      n_full_x vdd      n_full   n_full_b n_full_late_b select_driver
-Xp_en       vdd      vss      p_en_x   p_en_late_b p_en  p_en_b   p_en_late_b  select_driver
-Xp_full     vdd      vss      p_full_x p_full_late_b p_full p_full_b p_full_late_b select_driver
+Xn_en       vdd      vss      n_en_x   n_en     n_en_b   select_driver_n
+Xn_full     vdd      vss      n_full_x n_full   n_full_b select_driver_n
+Xp_en       vdd      vss      p_en_x   p_en     p_en_b   select_driver_p
+Xp_full     vdd      vss      p_full_x p_full   p_full_b select_driver_p
 
 * wire estimate
 Cw_lp       lp       vss      5f
