@@ -8,9 +8,7 @@
 * ============================================================================
 * reference and line groups
 * ============================================================================
-* Every line is mirrored from this one diode. The groups below draw 5.2 uA
-* (NMOS core), 5.1 uA (PMOS core) and 1.1 uA (comparators) at tt, so the
-* block takes 21.4 uA from vdd with the input.
+* Every line is mirrored from this one diode.
 XMref     ibias  ibias  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=5  l=1  ad=1.45 as=1.45 pd=10.58 ps=10.58  ; 10 uA at gm/Id near 15
 
 Xlines_n  vdd vss ibias vocm nb_tail nb_casn nb_casp nb_load nb_cmtail  bias_n
@@ -25,19 +23,78 @@ Xlines_c  vdd vss ibias cb_tail                                        bias_c
 * ============================================================================
 * The diode sits under a replica of the core cascode, so it runs at the
 * loads' own Vsd and the mirror ratio holds over process and temperature.
+* The diode and its mirrors are single-finger instances like the drawn loads,
+* because the kit's corner threshold shift scales with each instance's width.
 XMsink_load      nb_load    nref       vss        vss   sky130_fd_pr__nfet_01v8_lvt  w=3.8   l=1    nf=4  ad=1.102  as=1.102  pd=9.92   ps=9.92    ; 7.6 uA from the 10 uA reference, area for matching
-XMdiode_load     load_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=9.6   l=2     nf=12 ad=2.784  as=2.784  pd=26.16  ps=26.16   ; load finger density
+XMdiode_load_1   load_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.8   l=2    nf=1  ad=0.232  as=0.232  pd=2.18   ps=2.18   ; load finger density, one instance per drawn finger
+XMdiode_load_2   load_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.8   l=2    nf=1  ad=0.232  as=0.232  pd=2.18   ps=2.18  
+XMdiode_load_3   load_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.8   l=2    nf=1  ad=0.232  as=0.232  pd=2.18   ps=2.18  
+XMdiode_load_4   load_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.8   l=2    nf=1  ad=0.232  as=0.232  pd=2.18   ps=2.18  
+XMdiode_load_5   load_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.8   l=2    nf=1  ad=0.232  as=0.232  pd=2.18   ps=2.18  
+XMdiode_load_6   load_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.8   l=2    nf=1  ad=0.232  as=0.232  pd=2.18   ps=2.18  
+XMdiode_load_7   load_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.8   l=2    nf=1  ad=0.232  as=0.232  pd=2.18   ps=2.18  
+XMdiode_load_8   load_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.8   l=2    nf=1  ad=0.232  as=0.232  pd=2.18   ps=2.18  
+XMdiode_load_9   load_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.8   l=2    nf=1  ad=0.232  as=0.232  pd=2.18   ps=2.18  
+XMdiode_load_10  load_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.8   l=2    nf=1  ad=0.232  as=0.232  pd=2.18   ps=2.18  
+XMdiode_load_11  load_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.8   l=2    nf=1  ad=0.232  as=0.232  pd=2.18   ps=2.18  
+XMdiode_load_12  load_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.8   l=2    nf=1  ad=0.232  as=0.232  pd=2.18   ps=2.18  
 XMcas_load       nb_load    nb_casp    load_rep   vdd   sky130_fd_pr__pfet_01v8_lvt  w=15.2  l=0.75 nf=1  ad=4.408  as=4.408  pd=31.98  ps=31.98   ; core cascode density, loads' Vsd
 
 * ============================================================================
 * NMOS tail lines
 * ============================================================================
-XMsrc_tail       tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=12.6  l=2     nf=16 ad=3.654  as=3.654  pd=34.48  ps=34.48   ; 10 uA, large so the tail line matches
-XMcas_tail       nb_tail    nb_casp    tail_rep   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20    l=0.75 nf=1  ad=5.8    as=5.8    pd=41.16  ps=41.16   ; same Vsd as the load diode
-XMdiode_tail     nb_tail    nb_tail    vss        vss   sky130_fd_pr__nfet_01v8_lvt  w=34.6  l=2    nf=16 ad=10.034 as=10.034 pd=78.48  ps=78.48   ; trimmed for a 12 uA tail, tail L
-XMsrc_cmtail     cmtail_rep nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=6.3   l=2     nf=8  ad=1.827  as=1.827  pd=17.24  ps=17.24   ; 5 uA
-XMcas_cmtail     nb_cmtail  nb_casp    cmtail_rep vdd   sky130_fd_pr__pfet_01v8_lvt  w=10    l=0.75 nf=1  ad=2.9    as=2.9    pd=21.16  ps=21.16   ; same Vsd as the load diode
-XMdiode_cmtail   nb_cmtail  nb_cmtail  vss        vss   sky130_fd_pr__nfet_01v8_lvt  w=18.72 l=2    nf=16 ad=5.4288 as=5.4288 pd=46.72  ps=46.72   ; trimmed for 4 uA per CMFB pair, tail L
+XMsrc_tail_1     tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155  ; 20 uA, 50 um2 so the tail line matches
+XMsrc_tail_2     tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_tail_3     tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_tail_4     tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_tail_5     tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_tail_6     tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_tail_7     tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_tail_8     tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_tail_9     tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_tail_10    tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_tail_11    tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_tail_12    tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_tail_13    tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_tail_14    tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_tail_15    tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_tail_16    tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_tail_17    tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_tail_18    tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_tail_19    tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_tail_20    tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_tail_21    tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_tail_22    tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_tail_23    tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_tail_24    tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_tail_25    tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_tail_26    tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_tail_27    tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_tail_28    tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_tail_29    tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_tail_30    tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_tail_31    tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_tail_32    tail_rep   nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMcas_tail       nb_tail    nb_casp    tail_rep   vdd   sky130_fd_pr__pfet_01v8_lvt  w=40    l=0.75 nf=2  ad=11.6   as=11.6   pd=81.16  ps=81.16  ; same Vsd as the load diode
+XMdiode_tail     nb_tail    nb_tail    vss        vss   sky130_fd_pr__nfet_01v8_lvt  w=69.2  l=2    nf=32 ad=20.068 as=20.068 pd=156.96 ps=156.96 ; trimmed for a 12 uA tail, tail L
+XMsrc_cmtail_1   cmtail_rep nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155  ; 10 uA
+XMsrc_cmtail_2   cmtail_rep nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_cmtail_3   cmtail_rep nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_cmtail_4   cmtail_rep nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_cmtail_5   cmtail_rep nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_cmtail_6   cmtail_rep nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_cmtail_7   cmtail_rep nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_cmtail_8   cmtail_rep nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_cmtail_9   cmtail_rep nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_cmtail_10  cmtail_rep nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_cmtail_11  cmtail_rep nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_cmtail_12  cmtail_rep nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_cmtail_13  cmtail_rep nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_cmtail_14  cmtail_rep nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_cmtail_15  cmtail_rep nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMsrc_cmtail_16  cmtail_rep nb_load    vdd        vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.7875 l=2    nf=1  ad=0.2284 as=0.2284 pd=2.155  ps=2.155 
+XMcas_cmtail     nb_cmtail  nb_casp    cmtail_rep vdd   sky130_fd_pr__pfet_01v8_lvt  w=20    l=0.75 nf=2  ad=5.8    as=5.8    pd=41.16  ps=41.16  ; same Vsd as the load diode
+XMdiode_cmtail   nb_cmtail  nb_cmtail  vss        vss   sky130_fd_pr__nfet_01v8_lvt  w=37.44 l=2    nf=32 ad=10.8576 as=10.8576 pd=93.44  ps=93.44  ; trimmed for 4 uA per CMFB pair, tail L
 
 * ============================================================================
 * PMOS cascode line
@@ -115,8 +172,14 @@ XMmir_casp_9    casp_8     nref       vss        vss       sky130_fd_pr__nfet_01
 * Every PMOS current source of the PMOS core and its CMFB mirrors this diode.
 * The lvt device above the drain holds the diode near 0.25 V of Vsd, inside
 * the 0.15 to 0.75 V that the core tails see over the corners and the range.
+* The mirror devices of this block are single-finger instances equal to the
+* drawn fingers that they copy. The kit scales its corner threshold shift
+* with the width of each instance, and the drawn core is extracted finger by
+* finger, so a multi-finger instance here would not track it.
 XMrsw_tail      tail_sw    vss        vdd        vdd       sky130_fd_pr__pfet_01v8      w=7     l=0.35 nf=2  ad=1.015  as=2.03   pd=7.58   ps=15.16 ; tail switch drop
-XMdio_tail      tail_x     pb_tail    tail_sw    vdd       sky130_fd_pr__pfet_01v8      w=15    l=1    nf=3  ad=2.9    as=2.9    pd=21.16  ps=21.16 ; three core tail fingers
+XMdio_tail_1    tail_x     pb_tail    tail_sw    vdd       sky130_fd_pr__pfet_01v8      w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58 ; three core tail fingers
+XMdio_tail_2    tail_x     pb_tail    tail_sw    vdd       sky130_fd_pr__pfet_01v8      w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58
+XMdio_tail_3    tail_x     pb_tail    tail_sw    vdd       sky130_fd_pr__pfet_01v8      w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58
 XMlvl_tail      pb_tail    pb_tail    tail_x     vdd       sky130_fd_pr__pfet_01v8_lvt  w=1.5   l=1          ad=0.435  as=0.435  pd=3.58   ps=3.58 ; strong inversion, sets the diode Vsd
 
 * ============================================================================
@@ -125,12 +188,52 @@ XMlvl_tail      pb_tail    pb_tail    tail_x     vdd       sky130_fd_pr__pfet_01
 * The long triode device puts the load drains near 0.32 V. The load diode
 * runs under a cascode replica at the loads' own Vds, and its source copies
 * the tail diode's switch drop and Vsd, so the fixed share tracks the tail.
-XMrsw_src_load  load_sw_p  vss        vdd        vdd       sky130_fd_pr__pfet_01v8      w=14    l=0.35 nf=4  ad=2.03   as=3.045  pd=15.16  ps=22.74 ; tail switch drop
-XMsrc_load      load_top   pb_tail    load_sw_p  vdd       sky130_fd_pr__pfet_01v8      w=30    l=1    nf=6  ad=4.35   as=5.8    pd=31.74  ps=42.32 ; six tail fingers, 6 uA, area for matching
-XMlvl_load      pb_load    pb_tail    load_top   vdd       sky130_fd_pr__pfet_01v8_lvt  w=1.5   l=1          ad=0.435  as=0.435  pd=3.58   ps=3.58 ; as XMlvl_tail
-XMcas_load      pb_load    pb_casn    load_x     vss       sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5  nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16 ; core cascode density
-XMdio_load      load_x     pb_load    load_sw    vss       sky130_fd_pr__nfet_01v8      w=24    l=4    nf=12 ad=3.48   as=4.06   pd=27.48  ps=32.06 ; fixed load density
-XMrsw_load      load_sw    vdd        vss        vss       sky130_fd_pr__nfet_01v8      w=5     l=0.35       ad=1.45   as=1.45   pd=10.58  ps=10.58 ; load switch drop
+XMrsw_src_load  load_sw_p  vss        vdd        vdd       sky130_fd_pr__pfet_01v8      w=28    l=0.35 nf=8  ad=4.06   as=5.075  pd=30.32  ps=37.9 ; tail switch drop
+XMsrc_load_1    load_top   pb_tail    load_sw_p  vdd       sky130_fd_pr__pfet_01v8      w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58 ; twelve tail fingers, 12 uA, area for matching
+XMsrc_load_2    load_top   pb_tail    load_sw_p  vdd       sky130_fd_pr__pfet_01v8      w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58
+XMsrc_load_3    load_top   pb_tail    load_sw_p  vdd       sky130_fd_pr__pfet_01v8      w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58
+XMsrc_load_4    load_top   pb_tail    load_sw_p  vdd       sky130_fd_pr__pfet_01v8      w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58
+XMsrc_load_5    load_top   pb_tail    load_sw_p  vdd       sky130_fd_pr__pfet_01v8      w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58
+XMsrc_load_6    load_top   pb_tail    load_sw_p  vdd       sky130_fd_pr__pfet_01v8      w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58
+XMsrc_load_7    load_top   pb_tail    load_sw_p  vdd       sky130_fd_pr__pfet_01v8      w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58
+XMsrc_load_8    load_top   pb_tail    load_sw_p  vdd       sky130_fd_pr__pfet_01v8      w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58
+XMsrc_load_9    load_top   pb_tail    load_sw_p  vdd       sky130_fd_pr__pfet_01v8      w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58
+XMsrc_load_10   load_top   pb_tail    load_sw_p  vdd       sky130_fd_pr__pfet_01v8      w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58
+XMsrc_load_11   load_top   pb_tail    load_sw_p  vdd       sky130_fd_pr__pfet_01v8      w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58
+XMsrc_load_12   load_top   pb_tail    load_sw_p  vdd       sky130_fd_pr__pfet_01v8      w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58
+XMlvl_load_1    pb_load    pb_tail    load_top   vdd       sky130_fd_pr__pfet_01v8_lvt  w=1.5   l=1          ad=0.435  as=0.435  pd=3.58   ps=3.58 ; four copies of XMlvl_tail, at its density
+XMlvl_load_2    pb_load    pb_tail    load_top   vdd       sky130_fd_pr__pfet_01v8_lvt  w=1.5   l=1          ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMlvl_load_3    pb_load    pb_tail    load_top   vdd       sky130_fd_pr__pfet_01v8_lvt  w=1.5   l=1          ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMlvl_load_4    pb_load    pb_tail    load_top   vdd       sky130_fd_pr__pfet_01v8_lvt  w=1.5   l=1          ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMcas_load_1    pb_load    pb_casn    load_x     vss       sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.5        ad=0.58   as=0.58   pd=4.58   ps=4.58 ; core cascode fingers and density
+XMcas_load_2    pb_load    pb_casn    load_x     vss       sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.5        ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMcas_load_3    pb_load    pb_casn    load_x     vss       sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.5        ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMcas_load_4    pb_load    pb_casn    load_x     vss       sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.5        ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMdio_load_1    load_x     pb_load    load_sw    vss       sky130_fd_pr__nfet_01v8      w=2     l=4          ad=0.58   as=0.58   pd=4.58   ps=4.58 ; fixed load fingers and density
+XMdio_load_2    load_x     pb_load    load_sw    vss       sky130_fd_pr__nfet_01v8      w=2     l=4          ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMdio_load_3    load_x     pb_load    load_sw    vss       sky130_fd_pr__nfet_01v8      w=2     l=4          ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMdio_load_4    load_x     pb_load    load_sw    vss       sky130_fd_pr__nfet_01v8      w=2     l=4          ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMdio_load_5    load_x     pb_load    load_sw    vss       sky130_fd_pr__nfet_01v8      w=2     l=4          ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMdio_load_6    load_x     pb_load    load_sw    vss       sky130_fd_pr__nfet_01v8      w=2     l=4          ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMdio_load_7    load_x     pb_load    load_sw    vss       sky130_fd_pr__nfet_01v8      w=2     l=4          ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMdio_load_8    load_x     pb_load    load_sw    vss       sky130_fd_pr__nfet_01v8      w=2     l=4          ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMdio_load_9    load_x     pb_load    load_sw    vss       sky130_fd_pr__nfet_01v8      w=2     l=4          ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMdio_load_10   load_x     pb_load    load_sw    vss       sky130_fd_pr__nfet_01v8      w=2     l=4          ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMdio_load_11   load_x     pb_load    load_sw    vss       sky130_fd_pr__nfet_01v8      w=2     l=4          ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMdio_load_12   load_x     pb_load    load_sw    vss       sky130_fd_pr__nfet_01v8      w=2     l=4          ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMdio_load_13   load_x     pb_load    load_sw    vss       sky130_fd_pr__nfet_01v8      w=2     l=4          ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMdio_load_14   load_x     pb_load    load_sw    vss       sky130_fd_pr__nfet_01v8      w=2     l=4          ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMdio_load_15   load_x     pb_load    load_sw    vss       sky130_fd_pr__nfet_01v8      w=2     l=4          ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMdio_load_16   load_x     pb_load    load_sw    vss       sky130_fd_pr__nfet_01v8      w=2     l=4          ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMdio_load_17   load_x     pb_load    load_sw    vss       sky130_fd_pr__nfet_01v8      w=2     l=4          ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMdio_load_18   load_x     pb_load    load_sw    vss       sky130_fd_pr__nfet_01v8      w=2     l=4          ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMdio_load_19   load_x     pb_load    load_sw    vss       sky130_fd_pr__nfet_01v8      w=2     l=4          ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMdio_load_20   load_x     pb_load    load_sw    vss       sky130_fd_pr__nfet_01v8      w=2     l=4          ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMdio_load_21   load_x     pb_load    load_sw    vss       sky130_fd_pr__nfet_01v8      w=2     l=4          ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMdio_load_22   load_x     pb_load    load_sw    vss       sky130_fd_pr__nfet_01v8      w=2     l=4          ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMdio_load_23   load_x     pb_load    load_sw    vss       sky130_fd_pr__nfet_01v8      w=2     l=4          ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMdio_load_24   load_x     pb_load    load_sw    vss       sky130_fd_pr__nfet_01v8      w=2     l=4          ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMrsw_load      load_sw    vdd        vss        vss       sky130_fd_pr__nfet_01v8      w=10    l=0.35 nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16 ; load switch drop
 XMsrc_casn      pb_casn    pb_tail    vdd        vdd       sky130_fd_pr__pfet_01v8      w=5     l=1          ad=1.45   as=1.45   pd=10.58  ps=10.58 ; 1 uA
 XMdio_casn      pb_casn    pb_casn    split_casn vss       sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.5        ad=0.58   as=0.58   pd=4.58   ps=4.58 ; core cascode finger
 XMsplit_casn    split_casn pb_casn    vss        vss       sky130_fd_pr__nfet_01v8      w=0.42  l=6          ad=0.1218 as=0.1218 pd=1.42   ps=1.42 ; triode, about 0.37 V

@@ -26,9 +26,9 @@ XMcasp_p_a       outp       nb_casp    load_p_a   vdd   sky130_fd_pr__pfet_01v8_
 * loads and their switch
 XMsw_load_a      load_sw_a  n_en_b     vdd        vdd   sky130_fd_pr__pfet_01v8      w=24    l=0.35 nf=1  ad=6.96  as=6.96  pd=48.58  ps=48.58  ; standard Vt, leaks pA, drop 4 mV
 XMload_fix_n_a   load_n_a   nb_load    load_sw_a  vdd   sky130_fd_pr__pfet_01v8_lvt  w=4.8   l=2     nf=6  ad=1.392  as=1.392  pd=13.08  ps=13.08   ; fixed share, about 3.0 uA
-XMload_cm_n_a    load_n_a   cmn        load_sw_a  vdd   sky130_fd_pr__pfet_01v8_lvt  w=8.8   l=2     nf=11 ad=2.552  as=2.552  pd=23.98  ps=23.98   ; cmn share, about 2.9 uA (49 %)
+XMload_cm_n_a    load_n_a   cmn        load_sw_a  vdd   sky130_fd_pr__pfet_01v8_lvt  w=4.62  l=1    nf=11 ad=1.3398 as=1.3398 pd=15.62  ps=15.62  ; cmn share, about 2.9 uA (49 %), L 1 for the cmn pole
 XMload_fix_p_a   load_p_a   nb_load    load_sw_a  vdd   sky130_fd_pr__pfet_01v8_lvt  w=4.8   l=2     nf=6  ad=1.392  as=1.392  pd=13.08  ps=13.08   ; fixed share, about 3.0 uA
-XMload_cm_p_a    load_p_a   cmn        load_sw_a  vdd   sky130_fd_pr__pfet_01v8_lvt  w=8.8   l=2     nf=11 ad=2.552  as=2.552  pd=23.98  ps=23.98   ; cmn share, about 2.9 uA (49 %)
+XMload_cm_p_a    load_p_a   cmn        load_sw_a  vdd   sky130_fd_pr__pfet_01v8_lvt  w=4.62  l=1    nf=11 ad=1.3398 as=1.3398 pd=15.62  ps=15.62  ; cmn share, about 2.9 uA (49 %), L 1 for the cmn pole
 
 * charge dummies
 * Each dummy is on only while its segment is off and holds about the gate charge
@@ -36,7 +36,7 @@ XMload_cm_p_a    load_p_a   cmn        load_sw_a  vdd   sky130_fd_pr__pfet_01v8_
 * barely kicks the shared lines. Counts are set from the n_full toggle.
 XMcharge_tail_a  n_en       nb_tail    n_en       vss   sky130_fd_pr__nfet_01v8_lvt  w=20.8  l=2    nf=13 ad=6.032  as=6.032  pd=49.14  ps=49.14   ; balances XMtail_a
 XMcharge_fix_a   n_en_b     nb_load    n_en_b     vdd   sky130_fd_pr__pfet_01v8_lvt  w=4     l=2     nf=5  ad=1.16   as=1.16   pd=10.9   ps=10.9    ; balances the fixed loads
-XMcharge_cm_a    n_en_b     cmn        n_en_b     vdd   sky130_fd_pr__pfet_01v8_lvt  w=8.8   l=2     nf=11 ad=2.552  as=2.552  pd=23.98  ps=23.98   ; balances the cmn loads
+XMcharge_cm_a    n_en_b     cmn        n_en_b     vdd   sky130_fd_pr__pfet_01v8_lvt  w=4.62  l=1    nf=11 ad=1.3398 as=1.3398 pd=15.62  ps=15.62  ; balances the cmn loads
 
 * ============================================================================
 * b segment
@@ -60,13 +60,13 @@ XMcasp_p_b       outp       nb_casp    load_p_b   vdd   sky130_fd_pr__pfet_01v8_
 * loads and their switch
 XMsw_load_b      load_sw_b  n_full_b   vdd        vdd   sky130_fd_pr__pfet_01v8      w=24    l=0.35 nf=1  ad=6.96  as=6.96  pd=48.58  ps=48.58  ; standard Vt, leaks pA, drop 4 mV
 XMload_fix_n_b   load_n_b   nb_load    load_sw_b  vdd   sky130_fd_pr__pfet_01v8_lvt  w=4.8   l=2     nf=6  ad=1.392  as=1.392  pd=13.08  ps=13.08   ; fixed share, about 3.0 uA
-XMload_cm_n_b    load_n_b   cmn        load_sw_b  vdd   sky130_fd_pr__pfet_01v8_lvt  w=8.8   l=2     nf=11 ad=2.552  as=2.552  pd=23.98  ps=23.98   ; cmn share, about 2.9 uA (49 %)
+XMload_cm_n_b    load_n_b   cmn        load_sw_b  vdd   sky130_fd_pr__pfet_01v8_lvt  w=4.62  l=1    nf=11 ad=1.3398 as=1.3398 pd=15.62  ps=15.62  ; cmn share, about 2.9 uA (49 %), L 1 for the cmn pole
 XMload_fix_p_b   load_p_b   nb_load    load_sw_b  vdd   sky130_fd_pr__pfet_01v8_lvt  w=4.8   l=2     nf=6  ad=1.392  as=1.392  pd=13.08  ps=13.08   ; fixed share, about 3.0 uA
-XMload_cm_p_b    load_p_b   cmn        load_sw_b  vdd   sky130_fd_pr__pfet_01v8_lvt  w=8.8   l=2     nf=11 ad=2.552  as=2.552  pd=23.98  ps=23.98   ; cmn share, about 2.9 uA (49 %)
+XMload_cm_p_b    load_p_b   cmn        load_sw_b  vdd   sky130_fd_pr__pfet_01v8_lvt  w=4.62  l=1    nf=11 ad=1.3398 as=1.3398 pd=15.62  ps=15.62  ; cmn share, about 2.9 uA (49 %), L 1 for the cmn pole
 
 * charge dummies
 XMcharge_tail_b  n_full     nb_tail    n_full     vss   sky130_fd_pr__nfet_01v8_lvt  w=20.8  l=2    nf=13 ad=6.032  as=6.032  pd=49.14  ps=49.14   ; balances XMtail_b
 XMcharge_fix_b   n_full_b   nb_load    n_full_b   vdd   sky130_fd_pr__pfet_01v8_lvt  w=4     l=2     nf=5  ad=1.16   as=1.16   pd=10.9   ps=10.9    ; balances the fixed loads
-XMcharge_cm_b    n_full_b   cmn        n_full_b   vdd   sky130_fd_pr__pfet_01v8_lvt  w=8.8   l=2     nf=11 ad=2.552  as=2.552  pd=23.98  ps=23.98   ; balances the cmn loads
+XMcharge_cm_b    n_full_b   cmn        n_full_b   vdd   sky130_fd_pr__pfet_01v8_lvt  w=4.62  l=1    nf=11 ad=1.3398 as=1.3398 pd=15.62  ps=15.62  ; balances the cmn loads
 
 .ends ncore

@@ -39,14 +39,21 @@ XMcm_p_a2       lp_a       cmp        lsp_a      vss       sky130_fd_pr__nfet_01
 XMcm_p_a3       lp_a       cmp        lsp_a      vss       sky130_fd_pr__nfet_01v8      w=1.68  l=2    nf=2  ad=0.2436 as=0.4872 pd=2.26   ps=4.52
 
 * load switches
-XMsw_load_n_a   lsn_a      p_en       vss        vss       sky130_fd_pr__nfet_01v8      w=6     l=0.35       ad=1.74   as=1.74   pd=12.58  ps=12.58 ; drop 2 mV at 7 uA, copied in the diodes
-XMsw_load_p_a   lsp_a      p_en       vss        vss       sky130_fd_pr__nfet_01v8      w=6     l=0.35       ad=1.74   as=1.74   pd=12.58  ps=12.58 ; drop 2 mV at 7 uA, copied in the diodes
+XMsw_load_n_a   lsn_a      p_en       vss        vss       sky130_fd_pr__nfet_01v8      w=6     l=0.35 nf=4  ad=0.87   as=1.305  pd=7.16   ps=10.74 ; drop 2 mV at 7 uA, copied in the diodes
+XMsw_load_p_a   lsp_a      p_en       vss        vss       sky130_fd_pr__nfet_01v8      w=6     l=0.35 nf=4  ad=0.87   as=1.305  pd=7.16   ps=10.74 ; drop 2 mV at 7 uA, copied in the diodes
 
 * charge dummies
 * Each dummy holds a channel while its segment is off and loses it at
 * turn-on, returning part of the charge that the segment takes from its line.
+* The input dummies do the same for inp and inn, which the pair's channel
+* kicked by up to 29 mV within 10 ns of a whole-core turn-on.
+* The pb_load dummies return more than the loads take. The surplus offsets
+* the charge that the cascodes pass to the outputs while dn and dp settle
+* after a whole-core turn-on, so their sizes were set on that hand-over.
+XMdum_in_p_a    p_en_b     inp        p_en_b     vdd       sky130_fd_pr__pfet_01v8_lvt  w=1     l=1          ad=0.29   as=0.29   pd=2.58   ps=2.58  ; pair channel charge, one segment
+XMdum_in_n_a    p_en_b     inn        p_en_b     vdd       sky130_fd_pr__pfet_01v8_lvt  w=1     l=1          ad=0.29   as=0.29   pd=2.58   ps=2.58  ; matches XMdum_in_p_a
 XMdum_tail_a    p_en_b     pb_tail    p_en_b     vdd       sky130_fd_pr__pfet_01v8      w=30    l=1    nf=6  ad=4.35   as=5.8    pd=31.74  ps=42.32 ; three sevenths of the tail
-XMdum_fix_a     p_en       pb_load    p_en       vss       sky130_fd_pr__nfet_01v8      w=12    l=4    nf=3  ad=2.32   as=2.32   pd=17.16  ps=17.16 ; three eighths of a fixed load
+XMdum_fix_a     p_en       pb_load    p_en       vss       sky130_fd_pr__nfet_01v8      w=20    l=4    nf=5  ad=3.48   as=3.48   pd=25.74  ps=25.74 ; five eighths of a fixed load
 XMdum_cm_a      p_en       cmp        p_en       vss       sky130_fd_pr__nfet_01v8      w=5.04  l=2    nf=6  ad=0.7308 as=0.9744 pd=6.78   ps=9.04 ; three cmp units
 
 * ============================================================================
@@ -77,12 +84,14 @@ XMcm_p_b2       lp_b       cmp        lsp_b      vss       sky130_fd_pr__nfet_01
 XMcm_p_b3       lp_b       cmp        lsp_b      vss       sky130_fd_pr__nfet_01v8      w=1.68  l=2    nf=2  ad=0.2436 as=0.4872 pd=2.26   ps=4.52
 
 * load switches
-XMsw_load_n_b   lsn_b      p_full     vss        vss       sky130_fd_pr__nfet_01v8      w=6     l=0.35       ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMsw_load_p_b   lsp_b      p_full     vss        vss       sky130_fd_pr__nfet_01v8      w=6     l=0.35       ad=1.74   as=1.74   pd=12.58  ps=12.58
+XMsw_load_n_b   lsn_b      p_full     vss        vss       sky130_fd_pr__nfet_01v8      w=6     l=0.35 nf=4  ad=0.87   as=1.305  pd=7.16   ps=10.74
+XMsw_load_p_b   lsp_b      p_full     vss        vss       sky130_fd_pr__nfet_01v8      w=6     l=0.35 nf=4  ad=0.87   as=1.305  pd=7.16   ps=10.74
 
 * charge dummies
+XMdum_in_p_b    p_full_b   inp        p_full_b   vdd       sky130_fd_pr__pfet_01v8_lvt  w=1     l=1          ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMdum_in_n_b    p_full_b   inn        p_full_b   vdd       sky130_fd_pr__pfet_01v8_lvt  w=1     l=1          ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMdum_tail_b    p_full_b   pb_tail    p_full_b   vdd       sky130_fd_pr__pfet_01v8      w=30    l=1    nf=6  ad=4.35   as=5.8    pd=31.74  ps=42.32
-XMdum_fix_b     p_full     pb_load    p_full     vss       sky130_fd_pr__nfet_01v8      w=12    l=4    nf=3  ad=2.32   as=2.32   pd=17.16  ps=17.16
+XMdum_fix_b     p_full     pb_load    p_full     vss       sky130_fd_pr__nfet_01v8      w=18    l=4    nf=5  ad=3.132  as=3.132  pd=23.34  ps=23.34 ; nine sixteenths of a fixed load
 XMdum_cm_b      p_full     cmp        p_full     vss       sky130_fd_pr__nfet_01v8      w=5.04  l=2    nf=6  ad=0.7308 as=0.9744 pd=6.78   ps=9.04
 
 * ============================================================================

@@ -34,7 +34,9 @@ Cw_line_b   line_b   vss      5f
 * ============================================================================
 * PMOS-core switch driver
 * ============================================================================
-* The loads and the tail switch on from the same edge. At turn-off the tail
+* The loads and the tail switch on from the same edge, the load line a
+* little slower, because loads that sink before the tail current reaches
+* the outputs pull the output common mode down. At turn-off the tail
 * releases one delay after the loads, so the charge that the tail still puts
 * on the drain nodes makes up for what the load nodes draw from the outputs.
 * With the loads held on after the tail, the output common mode dipped by 22
@@ -50,7 +52,7 @@ XMlatep     late     early_b  vdd      vdd      sky130_fd_pr__pfet_01v8  w=0.84 
 XMlaten     late     early_b  vss      vss      sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; logic
 
 * load line, follows the enable at once
-XMlinep     line     x        vdd      vdd      sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  ; 55 fF well inside 2 ns
+XMlinep     line     x        vdd      vdd      sky130_fd_pr__pfet_01v8  w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98  ps=2.98  ; rises 0.6 ns after the tail line falls
 XMlinen     line     x        vss      vss      sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 55 fF well inside 2 ns
 
 * tail line, nor of enable and late

@@ -282,9 +282,9 @@ corner that gave it, from ``signoff sim signoff/logta.toml BENCH``.
    which moved the PMOS-core target by -4 mV at ss_cold. The mirrors now
    carry switch replicas and level devices at equal density. One level
    device (XMlvl_load, W 1.5 um) still runs at twice the density of the
-   tail's and puts the target at +9 to +10.6 mV at ss_hot (``targets``,
-   ss_hot, commit e0dd9c1). A run outside sign-off with W 3 um and two
-   fingers gave +1.9 to +3.6 mV; that change is not in the netlist yet.
+   tail's and put the target at +9 to +10.6 mV at ss_hot (``targets``,
+   ss_hot, commit e0dd9c1). It now runs at the tail's density, in fingers
+   of 1.5 um (note 4.19).
 
 4.14 Target sigma from a separate CMFB tail line
    The PMOS CMFB tails first had a line of their own, whose series stacks
@@ -311,6 +311,60 @@ corner that gave it, from ``signoff sim signoff/logta.toml BENCH``.
    low, against 55 deg (``cmloop``, extracted core, commit e0dd9c1). The
    row stands open; every change to a CMFB is now checked on ``cmloop`` as
    well as on ``targets``.
+
+4.18 Whole-core hand-over of the regulated PMOS core
+   After the regulated PMOS core went in, its turn-on and turn-off with LP
+   low moved the output common mode by 29 to 60 mV on the schematic
+   (``function``, commit 96d79e3: 28.9 mV at tt, 44.0 mV at ff_hot,
+   59.9 mV at ss_hot), and at ff_hot and ss_hot the input common-mode kick
+   outlasted the 50 ns deglitch, so p_sel toggled three times. Three causes
+   were found. The switch driver held the loads on after the tail had
+   stopped, and the load source nodes then charged from the outputs. The
+   pair's channel charge kicked the inputs by up to 29 mV within 10 ns of
+   turn-on. While the core is off, the input-drain nodes (dn, dp) drift from
+   pb_dref down to about pb_casp plus a threshold (1.01 to 0.85 V at tt),
+   because the held cascodes keep conducting, and at turn-on the booster
+   overshoots while the tail recharges them. Attempts on ``handover_cm``,
+   each on the schematic at commit 96d79e3 with the change applied:
+
+   1. Series resistors of 200 and 500 kOhm on the switch lines, for slow
+      edges: 15.7 and 18.5 mV at tt in a short hand-over deck, with the
+      sign of the turn-off kick reversed at 500 kOhm. Not kept.
+   2. Reservoirs of about 2 pF on pb_tail and pb_casn: 25.1 mV at tt and
+      26.8 mV at ff_hot, worse than without. Not kept.
+   3. A PMOS-core driver that switches loads and tail together at turn-on
+      and releases the tail one delay after the loads, four input charge
+      dummies of 0.5 um by 1 um on the segment lines, and a deglitch time
+      of about 110 ns: the function bench gives no error at any of the four
+      corners, and ``handover_cm`` is 18.0 mV at tt, 17.5 mV at ss_cold,
+      21.5 mV at ss_hot and 24.4 mV at ff_hot. Kept. The step bench's
+      settling stays within its limit (316.7 ns at ss_hot).
+
+   The row stays open. What remains is the whole-core turn-on (15 to 22 mV
+   from the dn and dp drift) and the NMOS core's turn-off with LP high (16
+   to 24 mV). Holding dn and dp at pb_dref while the core is off, with the
+   cascodes cut off from the outputs, is the next step.
+
+4.19 PMOS-core loop target on the extracted core
+   On the extracted core the PMOS-core loop held the output common mode
+   19 to 22 mV below vocm at every corner (``targets``, commit e0dd9c1),
+   while the schematic was within 5 mV. The layout drew several PMOS-core
+   and PMOS-CMFB devices in fingers of another width than the netlist (the
+   CMFB tails in 2.5 um fingers against 5 um, the CMFB pairs in 2 um
+   against 4 um, the load switches and booster mirrors likewise), and
+   each finger is extracted as an instance of its own, whose threshold the
+   kit shifts by its own width (note 4.12). Every pcore and pcmfb device is
+   now drawn in fingers of its netlist's width. The mirrors of bias_p that
+   the loads copy are written as repeated single-finger instances equal to
+   the drawn fingers, because a 48 um diode against 2 um fingers still
+   gave 3.5 mV at ss. The PMOS CMFB runs at twice its current, at equal
+   density, for a lower target sigma. The PMOS loop's target then lay
+   within -2.3 to +3.8 mV at the four corners, and its own sigma was 4.0 mV
+   (a segment) and 2.9 mV (full core) over 30 samples at tt (extracted,
+   ``signoff sim signoff/logta.toml targets``, on the tree of commit
+   107a7c9 with these changes). The rest of that sigma comes mostly from
+   the core tail (37 % of the variance), the pb_load source (13 %), the
+   CMFB reference devices and the CMFB diode.
 
 5 Layout
 --------

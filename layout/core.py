@@ -431,18 +431,19 @@ PCORE = {
         "gn": "bdio_n", "mn": "bmir_n", "gp": "bdio_p", "mp": "bmir_p",
         "wrn": "bref_sw_n", "whn": "bhold_sw_n", "wrp": "bref_sw_p", "whp": "bhold_sw_p",
         "hn": "gate_hold_n", "hp": "gate_hold_p",
+        "qpa": "dum_in_p_a", "qna": "dum_in_n_a", "qpb": "dum_in_p_b", "qnb": "dum_in_n_b",
     },
     "rows": [
         ("n", "D ya*/2 yb*/2 | mna1 mpa1 mnb1 mpb1 mpb2 | mnb2 mpa2 mna2 mna3 mpa3 mnb3 mpb3"
               " | mpb3 mnb3 mpa3 mna3 mna2 mpa2 mnb2 | mpb2 mpb1 mnb1 mpa1 mna1 | yb*/2 ya*/2 D"),
         ("n", "D xa* | fna*/4 | fpa*/4 fpb*/4 | fnb*/4 fnb*/4 | fpb*/4 fpa*/4 | fna*/4 D"),
         ("n", "D fpb*/4 | fnb*/4 fna*/4 | fpa*/4 fpa*/4 | fna*/4 fnb*/4 | fpb*/4 | xb* D"),
-        ("n", "D cna cpa cnb cpb cpb cnb cpa cna D | sna*4 spa*4 spb*4 snb*4 | hn hp"
-              " | D mn gn gn mn | mp gp gp mp D"),
+        ("n", "D cna cpa cnb cpb cpb cnb cpa cna D | sna* spa* spb* snb* | hn hp"
+              " | D mn gn | gp mp D"),
         ("p", "D (rn rn en en)*4 | (en en rn rn)*4 D", "bs_n"),
         ("p", "D (rp rp ep ep)*4 | (ep ep rp rp)*4 D", "bs_p"),
         ("p", "D (kna knb kpa kpb kpb kpa knb kna)*2 | (kna knb kpa kpb kpb kpa knb kna)*2 D"
-              " | wrn whn whp wrp"),
+              " | wrn whn whp wrp | qpa qna qnb qpb"),
         ("p", "D (pa na nb pb pb nb na pa)*2 | (pa na nb pb pb nb na pa)*2 D"),
         ("p", "D (pb nb na pa pa na nb pb)*2 | (pb nb na pa pa na nb pb)*2 D"),
         ("p", "D bn*/2 ta*/2 | tb*/2 bp*/2 D"),
@@ -465,24 +466,32 @@ NCMFB = {
         "k": "charge_diode_b", "wa": "sw_load_a", "wb": "sw_load_b",
     },
     "rows": [
-        ("n", "D q*5 | q*5 D | sa sb"),
+        ("n", "D q*15 | q*15 D | sa*3 sb*3"),
         ("n", "D ta ua tb ub ub tb ua | ta ta ua tb ub ub tb | ua ta ta ua tb ub D"),
         ("n", "D ub tb ua ta ta ua | tb ub ub tb ua ta ta | ua tb ub ub tb ua ta D"),
-        ("n", "D spa spa rpa spa spa snb snb rnb snb snb spb spb rpb spb spb sna sna rna sna sna D"),
+        ("n", "D ta ua tb ub ub tb ua | ta ta ua tb ub ub tb | ua ta ta ua tb ub D"),
+        ("n", "D ub tb ua ta ta ua | tb ub ub tb ua ta ta | ua tb ub ub tb ua ta D"),
+        ("n", "D ta ua tb ub ub tb ua | ta ta ua tb ub ub tb | ua ta ta ua tb ub D"),
+        ("n", "D ub tb ua ta ta ua | tb ub ub tb ua ta ta | ua tb ub ub tb ua ta D"),
+        ("n", "D spa spa rpa spa spa snb snb rnb snb snb | spb spb rpb spb spb sna sna rna sna sna D"),
+        ("n", "D sna sna rna sna sna spb spb rpb spb spb | snb snb rnb snb snb spa spa rpa spa spa D"),
+        ("n", "D spa spa rpa spa spa snb snb rnb snb snb | spb spb rpb spb spb sna sna rna sna sna D"),
         ("p", "D k k xa xb xb xa xa xb | xb xa xa xb xb xa k D"),
-        ("p", "D ya ya yb yb yb yb ya ya | ya ya yb yb yb yb ya ya D"),
-        ("p", "D ya ya yb yb yb yb ya ya | ya ya yb yb yb yb ya ya D"),
-        ("p", "D ya ya yb yb yb yb ya ya | ya ya yb yb yb yb ya ya D"),
-        ("p", "D ca cb D | D ea eb D | wa*8 wb*8"),
+        ("p", "D k xa xb xb xa xa xb | xb xa xa xb xb xa k k D"),
+        ("p", "D k k xa xb xb xa xa xb | xb xa xa xb xb xa k D"),
+        ("p", "D (ya ya yb yb yb yb ya ya)*2 | (ya ya yb yb yb yb ya ya)*2 | (ya ya yb yb yb yb ya ya)*2 D"),
+        ("p", "D (ya ya yb yb yb yb ya ya)*2 | (ya ya yb yb yb yb ya ya)*2 | (ya ya yb yb yb yb ya ya)*2 D"),
+        ("p", "D (ya ya yb yb yb yb ya ya)*2 | (ya ya yb yb yb yb ya ya)*2 | (ya ya yb yb yb yb ya ya)*2 D"),
+        ("p", "D ca*3 cb*3 D | D ea*12 eb*12 D | wa*24 wb*24"),
     ],
 }
 
 # ============================================================================
 # pcmfb
 # ============================================================================
-# Sense and reference devices are drawn at twice their nf, in fingers of one
-# width. The second sense row is the first one reversed, so every device is
-# point symmetric about the centre of the pair of rows.
+# Sense and reference devices share one finger width. The second sense row
+# is the first one reversed, so every device is point symmetric about the
+# centre of the pair of rows.
 PCMFB = {
     "aliases": {
         "wa": "sw_tail_a", "wb": "sw_tail_b", "u": "dum_tail_b",
@@ -490,14 +499,17 @@ PCMFB = {
         "spa": "sense_p_a", "r1a": "ref_1_a", "sna": "sense_n_a", "r2a": "ref_2_a",
         "spb": "sense_p_b", "r1b": "ref_1_b", "snb": "sense_n_b", "r2b": "ref_2_b",
         "ea": "cas_cmp_a", "fa": "cas_dump_a", "eb": "cas_cmp_b", "fb": "cas_dump_b",
-        "ca1": "dio_cmp_a1", "ca2": "dio_cmp_a2", "cb1": "dio_cmp_b1", "cb2": "dio_cmp_b2",
+        "ca1": "dio_cmp_a1", "ca2": "dio_cmp_a2", "ca3": "dio_cmp_a3", "ca4": "dio_cmp_a4",
+        "cb1": "dio_cmp_b1", "cb2": "dio_cmp_b2", "cb3": "dio_cmp_b3", "cb4": "dio_cmp_b4",
         "xa": "dio_dump_a", "xb": "dio_dump_b", "k": "dum_cmp_b",
         "sca": "sw_cmp_a", "sda": "sw_dump_a", "scb": "sw_cmp_b", "sdb": "sw_dump_b",
     },
     "rows": [
         ("n", "D k ca1 xa xa cb1 xb xb | ca2 xa xa cb2 xb xb"
               " | xb xb cb2 xa xa ca2 | xb xb cb1 xa xa ca1 k D"),
-        ("n", "D fa ea fb fb eb fa D | sca sda sda sdb sdb scb"),
+        ("n", "D k cb3 xb xb ca3 xa xa | cb4 xb xb ca4 xa xa"
+              " | xa xa ca4 xb xb cb4 | xa xa ca3 xb xb cb3 k D"),
+        ("n", "D fa ea fa fb eb fb fb eb fb fa ea fa D | sca sda sda sdb sdb scb scb sdb sdb sda sda sca"),
         ("p", "D spa*5 sna*2 spa r1a | r2a r1a*2 r2a sna*4 r2a | spb*5 snb*2 spb r1b | r2b r1b*2 r2b snb*4 r2b D"),
         ("p", "D r2b snb*4 r2b r1b*2 r2b | r1b spb snb*2 spb*5 | r2a sna*4 r2a r1a*2 r2a | r1a spa sna*2 spa*5 D"),
         ("p", "D t1a t2a t2a t1a | t1b t2b t2b t1b | t1a t2a t2b t1b"
