@@ -39,3 +39,7 @@ Cloadp  outp   0      1p
 Cloadn  outn   0      1p
 .nodeset v(outp)=0.84 v(outn)=0.84
 .option rshunt=1e12
+
+* As in the other benches, the plain Newton pass before gmin stepping is
+* skipped.
+.option noopiter

@@ -39,3 +39,8 @@
 * every node to ground defines them and moves no figure by a measurable
 * amount (the outputs see about 10 MOhm).
 .option rshunt=1e12
+
+* Every operating point of these benches needs gmin stepping, so the plain
+* Newton pass before it is skipped, which saves about a quarter of each
+* operating point's time.
+.option noopiter

@@ -179,7 +179,7 @@ The sources are laid out as the table shows.
 | path | contents |
 |---|---|
 | `circuit/` | one subcircuit a file: logta, core, ncore, pcore, ncmfb, pcmfb, bias, cmp, windet, select |
-| `bench/` | ngspice decks: ac, acends, speed, cmloop, targets, step, function, trip, power, offset, noise; `states.sp` (operating-point state); `crossings.toml` |
+| `bench/` | ngspice decks: ac, acends, speed, cmloop, targets, match, step, function, trip, power, offset, noise; `states.sp` (operating-point state), `open_loop.sp`, `closed_loop.sp` and `loop_alone.sp` (shared set-ups); `crossings.toml` |
 | `layout/core.py` | draws ncore, pcore, ncmfb and pcmfb on klayout.db |
 | `scripts/measure.py` | gain, UGF, phase-margin, flatness, settling and trip extractors |
 | `scripts/function_check.py` | error count of the function bench |
