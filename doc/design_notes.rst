@@ -169,6 +169,19 @@ its cause and the fix that stands in the sources. Figures are at tt (1.80 V,
    also steps by the change of input offset between the cores. Such pairs
    now give no gain figure.
 
+3.8 Sign-off run time
+   The clean-clone CI took 42 min at commit 96d79e3 and 49.5 min at commit
+   37b25eb on 8 cores, against 30 min. An extracted ac sweep takes about
+   10 CPU minutes, nearly all of it in 22 operating points that each need
+   gmin stepping, and the larger CMFB layouts doubled the extracted
+   netlist's device count. The function bench now uses the KLU solver
+   (its run starts without an operating point, and KLU fails the operating
+   points of the other benches), the target-difference rows have a bench
+   of their own at the 0.80 V point, the ac sweep reuses a downward point
+   held in the same state as its upward one (14 operating points instead
+   of 22), every operating point skips the plain Newton pass, and CI runs
+   the two configurations side by side.
+
 4 Corners, mismatch and hand-over
 ---------------------------------
 
@@ -309,8 +322,22 @@ corner that gave it, from ``signoff sim signoff/logta.toml BENCH``.
    The larger cmn line lowered its pole, and the common-mode loop with the
    NMOS core on kept 41.7 to 44.4 deg, and 38.2 deg in the window with LP
    low, against 55 deg (``cmloop``, extracted core, commit e0dd9c1). The
-   row stands open; every change to a CMFB is now checked on ``cmloop`` as
-   well as on ``targets``.
+   cmn line then carried 28.6 uS of diode gm against 411 fF, a pole at
+   11.2 MHz. Attempts, each on ``cmloop`` and ``targets`` at tt on the
+   schematic, with the phase margin in the window with LP low:
+
+   1. CMFB current doubled (diode, sense and reference devices, tails) at
+      L 2 um: 54.4 deg.
+   2. The same with the cmn loads, diodes and charge dummies at L 1.5 um:
+      60.5 deg, 58.4 deg at ff_hot.
+   3. Three times the current with L 1 um diodes and cmn loads, and the
+      sense and reference devices at L 1 um for their area: 70.9 deg,
+      67.5 deg at ff_hot.
+
+   The third is kept. The cmn line now has 93 uS against 141 fF, a pole
+   near 110 MHz, and the extracted loop keeps 60.5 deg or more at every
+   corner and region (ff_hot, window, LP low, the worst). Every change to
+   a CMFB is now checked on ``cmloop`` as well as on ``targets``.
 
 4.18 Whole-core hand-over of the regulated PMOS core
    After the regulated PMOS core went in, its turn-on and turn-off with LP
@@ -324,26 +351,45 @@ corner that gave it, from ``signoff sim signoff/logta.toml BENCH``.
    turn-on. While the core is off, the input-drain nodes (dn, dp) drift from
    pb_dref down to about pb_casp plus a threshold (1.01 to 0.85 V at tt),
    because the held cascodes keep conducting, and at turn-on the booster
-   overshoots while the tail recharges them. Attempts on ``handover_cm``,
-   each on the schematic at commit 96d79e3 with the change applied:
+   overshoots while the tail recharges them. The attempts on
+   ``handover_cm`` below were run on the schematic from commit 96d79e3 with
+   each change applied, in a short deck that crosses Vref+ once each way
+   with LP low and in the function bench.
 
    1. Series resistors of 200 and 500 kOhm on the switch lines, for slow
-      edges: 15.7 and 18.5 mV at tt in a short hand-over deck, with the
-      sign of the turn-off kick reversed at 500 kOhm. Not kept.
+      edges: 15.7 and 18.5 mV at tt in the short deck, with the sign of the
+      turn-off kick reversed at 500 kOhm. Not kept.
    2. Reservoirs of about 2 pF on pb_tail and pb_casn: 25.1 mV at tt and
       26.8 mV at ff_hot, worse than without. Not kept.
    3. A PMOS-core driver that switches loads and tail together at turn-on
-      and releases the tail one delay after the loads, four input charge
-      dummies of 0.5 um by 1 um on the segment lines, and a deglitch time
-      of about 110 ns: the function bench gives no error at any of the four
-      corners, and ``handover_cm`` is 18.0 mV at tt, 17.5 mV at ss_cold,
-      21.5 mV at ss_hot and 24.4 mV at ff_hot. Kept. The step bench's
-      settling stays within its limit (316.7 ns at ss_hot).
+      and releases the tail one delay after the loads, and input charge
+      dummies on the segment lines: the turn-off kick fell to 6 to 8 mV at
+      tt, ss_cold and ff_hot, and the fast part of the input kick from 29
+      to 22 mV at ff_hot. Kept.
+   4. Holding dn and dp at pb_dref while the core is off, with series
+      switches between the cascode drains and the outputs, in three forms:
+      -124 mV at turn-on with NMOS switches at the NMOS cascodes, +18 and
+      -55 mV with the PMOS switches alone, -105 and +20 mV with switches
+      between the NMOS cascodes and their loads. With a leg cut off, its
+      load nodes settle near ground or float, and the outputs refill them
+      at turn-on. Not kept.
+   5. Larger pb_load charge dummies in the PMOS core (five eighths and nine
+      sixteenths of a fixed load) and a weaker pull-up on the load line, so
+      the loads start sinking 0.6 ns after the tail: the short deck stayed
+      within 10 mV at tt and ff_hot, and the function bench gave no error at
+      the four corners with 12.3 to 16.5 mV. Kept.
 
-   The row stays open. What remains is the whole-core turn-on (15 to 22 mV
-   from the dn and dp drift) and the NMOS core's turn-off with LP high (16
-   to 24 mV). Holding dn and dp at pb_dref while the core is off, with the
-   cascodes cut off from the outputs, is the next step.
+   On the extracted core the whole-core turn-on at ss_hot still toggled
+   p_sel three times, with the input kicked by 29.8 mV. The input dummies
+   went from 0.5 to 1 um, and the deglitch time to about 75 ns (about 110
+   ns first, which cost the step bench's settling 60 ns, note 4.21). The
+   function bench then gave no error at ss_hot and ff_hot, with
+   ``handover_cm`` at 23.2 and 17.7 mV (``signoff sim signoff/logta.toml
+   function``, extracted, commit 86f2be0). The row stays open. What remains
+   is the PMOS core's whole-core turn-on, from the dn and dp drift, and the
+   NMOS core's turn-off with LP high. A way to hold the NMOS load leg of the
+   PMOS core while it is off, which draws no current and takes no charge
+   from the outputs, is still wanting.
 
 4.19 PMOS-core loop target on the extracted core
    On the extracted core the PMOS-core loop held the output common mode
@@ -365,6 +411,39 @@ corner that gave it, from ``signoff sim signoff/logta.toml BENCH``.
    107a7c9 with these changes). The rest of that sigma comes mostly from
    the core tail (37 % of the variance), the pb_load source (13 %), the
    CMFB reference devices and the CMFB diode.
+
+4.20 NMOS-loop target and the bias mirrors' instance width
+   The NMOS-core loop's target lay at +6.8 mV at ff_hot (0.75 V) and
+   -5.3 mV at ss_cold (0.92 V) on the extracted core. The drawn load
+   fingers (0.8 um, one extracted instance each) did not track the wide
+   single instances of the load diode and the tail sources in bias_n (note
+   4.12). Those devices are now repeated single-finger instances equal to
+   the drawn fingers, and the extracted NMOS loop lies within -2.1 to
+   +4.7 mV at the four corners.
+
+4.21 Settling lost to the deglitch time and the larger CMFB loops
+   The sign-off run at commit 37b25eb gave 524.7 ns of settling at ss_hot,
+   505.7 ns at ss_cold, 433.1 ns at tt and 386.8 ns at ff_hot (extracted,
+   limit 400 ns), against 290.6 ns at commit e0dd9c1. The 110 ns deglitch
+   delays every hand-over by 60 ns more than before, and with the CMFB
+   loops at two and three times their current (notes 4.17 and 4.19) the
+   amplifier's UGF fell from 24.1 to 19.4 MHz at ss_hot, so the step
+   bench's loop UGF is 5.2 to 6.2 MHz. At ss_hot the output reaches 0.8 %
+   of its step 275 ns after the falling edge, and two hand-over
+   disturbances (2.5 % at 300 ns, 2.0 % at 400 ns) keep it out of the 0.5 %
+   band until 525 ns. Attempts:
+
+   1. Deglitch time of about 75 ns (note 4.18): 471.9 ns at ss_hot and
+      448.9 ns at ss_cold (``signoff sim signoff/logta.toml step``,
+      extracted, commit 86f2be0). Kept.
+   2. Half the gate area in the CMFB sense pairs (PMOS 24 by 1.5 um, NMOS
+      at L 0.5 um), on the schematic at ss_hot with the 110 ns deglitch:
+      394.4 and 388.4 ns against 391.0 ns, so the sense pairs' capacitance
+      is not what sets it. Not kept.
+
+   The schematic at ss_hot settles in 336.3 ns with the 75 ns deglitch, so
+   about 135 ns comes from the extracted core, where the hand-overs also
+   step the differential output. The row stays open.
 
 5 Layout
 --------

@@ -50,28 +50,29 @@ below gives the top-level ports in the order of the `logta` subcircuit.
 ## 2 Results
 
 The figures below come from one sign-off run, `signoff run
-signoff/logta.toml` at commit e0dd9c1, with the four core cells extracted
-from their layouts (capacitance only) and the bias, detector and select
-blocks on the schematic. Each row gives its worst figure over the four
-corners of the limits (tt 1.80 V 27 C, ss_cold 1.71 V -40 C, ss_hot
-1.71 V 85 C, ff_hot 1.89 V 85 C) and the corner where it falls. The
-schematic column is from runs of the same commit with `--schematic` where
-they were made, and says so where they were not.
+signoff/logta.toml` at commit 86f2be0 in the clean-clone CI, with the four
+core cells extracted from their layouts (capacitance only) and the bias,
+detector and select blocks on the schematic. Each row gives its worst
+figure over the four corners of the limits (tt 1.80 V 27 C, ss_cold
+1.71 V -40 C, ss_hot 1.71 V 85 C, ff_hot 1.89 V 85 C) and the corner where
+it falls. No whole schematic run was made at this commit, so the schematic
+column gives single-bench runs where they were made and says so where they
+were not.
 
 | row | limit | worst, extracted | where | schematic | state |
 |---|---|---|---|---|---|
-| gain, 0.72 to 0.92 V, both modes | >= 55 dB | 63.1 dB | ff_hot, LP low | not run at this commit | met |
-| ugf, LP high | >= 10 MHz | 24.1 MHz | ss_hot | not run at this commit | met |
-| speed_ratio, 0.80 V | >= 1.3 | 1.87 | ss_hot | not run at this commit | met |
-| phase_margin, both modes | >= 60 deg | 70.2 deg | ss_hot, LP low | not run at this commit | met |
-| cm_phase_margin, three regions, both modes | >= 55 deg | 38.2 deg | tt, LP low, 0.80 V | not run at this commit | missed |
-| settling, each edge | <= 400 ns | 290.6 ns | ss_hot | whole circuit, cores extracted | met |
-| function_typical | 0 errors | 2 | tt | not run at this commit | missed |
-| function | 0 errors | 30 | ff_hot | not run at this commit | missed |
-| power, LP high, 0.80 V | <= 0.36 mW | 0.186 mW | tt | not run at this commit | met |
-| power_full, LP low (reported) | none | 0.260 mW | tt | not run at this commit | reported |
-| offset sigma, 30 samples (stretch) | <= 3 mV | 2.1 mV | tt | not run at this commit | met |
-| noise, 1 kHz to 10 MHz (stretch) | <= 150 uVrms | 57.1 uVrms | tt, LP high, 0.80 V | not run at this commit | met |
+| gain, 0.72 to 0.92 V, both modes | >= 55 dB | 62.2 dB | ff_hot, LP high | not run at this commit | met |
+| ugf, LP high | >= 10 MHz | 19.4 MHz | ss_hot | not run at this commit | met |
+| speed_ratio, 0.80 V | >= 1.3 | 1.84 | ss_hot | not run at this commit | met |
+| phase_margin, both modes | >= 60 deg | 71.7 deg | ss_hot, LP low | not run at this commit | met |
+| cm_phase_margin, three regions, both modes | >= 55 deg | 60.5 deg | ff_hot, LP low | not run at this commit | met |
+| settling, each edge | <= 400 ns | 471.9 ns | ss_hot | 336.3 ns at ss_hot (step bench alone) | missed |
+| function_typical | 0 errors | 0 | tt | not run at this commit | met |
+| function | 0 errors | 0 | every corner | not run at this commit | met |
+| power, LP high, 0.80 V | <= 0.36 mW | 0.252 mW | tt | on the schematic, as the row asks | met |
+| power_full, LP low (reported) | none | 0.357 mW | tt | on the schematic | reported |
+| offset sigma, 30 samples (stretch) | <= 3 mV | 2.32 mV | tt | | met |
+| noise, 1 kHz to 10 MHz (stretch) | <= 150 uVrms | 56.6 uVrms | tt, LP high, 0.80 V | | met |
 | model_ugf, logic_* | | not built | | | open |
 
 The project adds rows of its own, from the design reviews, to the same
@@ -79,55 +80,50 @@ configuration. They are judged the same way.
 
 | row | limit | worst, extracted | where | state |
 |---|---|---|---|---|
-| ugf_flatness, LP high | <= 1.2 | 1.139 | ff_hot | met |
-| window_end_gain, both cores at 0.75 and 0.86 V | >= 55 dB | 66.3 dB | ff_hot | met |
-| window_end_phase_margin | >= 60 deg | 70.2 deg | ss_hot | met |
-| gain_fast_low_supply, ff, 85 C, 1.71 V | >= 55 dB | 62.4 dB | ff, 1.71 V | met |
-| feedback_phase_margin, step bench loop | >= 60 deg | 70.1 deg | ff_hot | met |
-| handover_cm | <= 10 mV | 55.5 mV | ff_hot | missed |
-| hysteresis, each comparator | 10 to 16 mV | 10.4 to 11.9 mV | ff_hot, ss_hot | met |
-| trip_guard, 30 samples | <= 17 mV | 14.1 mV | tt | met at tt; other corners not in this run |
-| trip_edges, 30 samples | 0 | 0 | tt | met at tt; other corners not in this run |
-| function_mismatch, 8 samples | 0 errors | 36 | ff_hot | missed |
-| cmfb_target_error | -5 to 5 mV | -22.0 mV | ss_cold | missed |
-| cmfb_target_mismatch, 30 samples, 3 sigma | -20 to 20 mV | 41.3 mV | tt | missed |
-| cmfb_target_mismatch_full, 30 samples, 3 sigma | -20 to 20 mV | 37.3 mV | tt | missed |
+| ugf_flatness, LP high | <= 1.2 | 1.16 | ss_cold | met |
+| window_end_gain, both cores at 0.75 and 0.86 V | >= 55 dB | 65.8 dB | ff_hot | met |
+| window_end_phase_margin | >= 60 deg | 71.7 deg | ss_hot | met |
+| gain_fast_low_supply, ff, 85 C, 1.71 V | >= 55 dB | 61.5 dB | ff, 1.71 V | met |
+| feedback_phase_margin, step bench loop | >= 60 deg | 68.5 deg | ff_hot | met |
+| handover_cm | <= 10 mV | 23.2 mV | ss_hot | missed |
+| hysteresis, each comparator | 10 to 16 mV | 10.49 to 12.2 mV | ff_hot | met |
+| trip_guard, 30 samples | <= 17 mV | 13.5 mV | ss_cold | met |
+| trip_edges, 30 samples | 0 | 0 | every corner | met |
+| function_mismatch, 8 samples | 0 errors | 24 | ff_hot | missed |
+| cmfb_target_error | -5 to 5 mV | 4.65 mV | ff_hot | met |
+| cmfb_target_mismatch, 30 samples, 3 sigma | -20 to 20 mV | -18.4 mV | tt | met |
+| cmfb_target_mismatch_full, 30 samples, 3 sigma | -20 to 20 mV | -14.7 mV | tt | met |
 
 Every row that is not met, and every part that is not built yet, is listed
 with its figure in `signoff/pending`. Design failures are kept in
-`doc/design_notes.rst`, the review findings in `doc/design_review.rst`, and
-the core devices' Vds - Vdsat at the binding cases in `doc/margins.rst`.
+`doc/design_notes.rst`, the review findings in `doc/design_review.rst`, the
+core devices' Vds - Vdsat at the binding cases in `doc/margins.rst`, and
+the crossing corners' results in `doc/crossings.rst`.
 
 ## 3 Drawn core
 
 `layout/core.py` draws the four core cells with klayout.db from placement
 tables written per cell: input pairs common-centroid with dummies at the
 row ends, the a and b segments interleaved, the CMFB pairs, tail and load
-mirrors and the diodes they copy matched the same way, body taps inside
-each row, and one metal-2 track per net over each row with a metal-3 trunk
-per net. Every port is labelled on metal 3 in the cell's top.
-`signoff run signoff/core.toml` at commit e0dd9c1 gave the results below,
-with zero DRC errors in both decks and an LVS match for every cell.
+mirrors and the diodes they copy matched the same way, every device in
+fingers of its netlist's width, body taps inside each row, and one metal-2
+track per net over each row with a metal-3 trunk per net. Every port is
+labelled on metal 3 in the cell's top. `signoff run signoff/core.toml` at
+commit 86f2be0 gave the results below, with zero DRC errors in both decks,
+an LVS match for every cell and the planted n-well fault caught by DRC.
 
 | cell | size (um) | area (um2) |
 |---|---|---|
-| ncore | 64.5 x 115.7 | 7462 |
-| pcore | 106.4 x 140.4 | 14939 |
-| ncmfb | 58.2 x 87.3 | 5079 |
-| pcmfb | 78.8 x 56.2 | 4429 |
+| ncore | 45.5 x 114.9 | 5228 |
+| pcore | 109.1 x 142.4 | 15535 |
+| ncmfb | 83.2 x 146.4 | 12187 |
+| pcmfb | 78.8 x 70.6 | 5559 |
 
-The extracted core meets `gain` at tt, ss_cold and ff_hot, 63.1 dB worst
-at ff_hot. The pictures are `doc/layout_ncore.png`, `doc/layout_pcore.png`,
-`doc/layout_ncmfb.png` and `doc/layout_pcmfb.png`.
+The extracted core meets `gain` at tt, ss_cold and ff_hot, 62.2 dB worst
+at ff_hot with LP high. The pictures are `doc/layout_ncore.png`,
+`doc/layout_pcore.png`, `doc/layout_ncmfb.png` and `doc/layout_pcmfb.png`.
 
 ![pcore](doc/layout_pcore.png)
-
-The crossing corners of `bench/crossings.toml` (`make crossings`) were run
-only in part: at ss, -40 C and 1.89 V the ac sweep gave 64.3 to 77.7 dB,
-34.1 MHz or more with LP high, 77.5 deg or more and a flatness of 1.12, and
-the common-mode loop 45.2 deg (the open `cm_phase_margin` row). The other
-benches and the other three crossings (ff, 85 C, 1.71 V; ff with resistors
-and capacitors high; ss with them low) were not run.
 
 ## 4 Set-up
 
@@ -142,16 +138,16 @@ listed below.
 | `make sim` | gain, UGF and phase margin against ICM, LP high | not timed at this commit |
 | `make sweep MODE=full` | the same sweep with LP low | as `make sim` |
 | `make step` | closed-loop step bench | not timed at this commit |
-| `make layout` | draws the four core cells into `build/layout`, pictures into `doc/` | 2.6 s |
+| `make layout` | draws the four core cells into `build/layout`, pictures into `doc/` | 1.3 s |
 | `make pex` | extracts the cells (capacitance only) and reruns the ac and step benches on them at tt | not timed at this commit |
 | `make margins` | Vds - Vdsat of every core device at the binding cases (`doc/margins.rst`) | 34 s |
-| `make crossings` | each block's shortest bench at the crossing corners, outside CI | not run to its end (section 3) |
-| `make test` | extractor, function-check and Makefile tests | 16 s, 46 tests |
+| `make crossings` | each block's shortest bench at the crossing corners, outside CI | see `doc/crossings.rst` |
+| `make test` | extractor, function-check and Makefile tests | 9.4 s, 46 tests |
 
 `make sim CORNER=ss VDD=1.71 TEMP=-40` runs another corner (CORNER is one of
 tt, ss, ff, sf, fs, VDD 1.6 to 2.0 V, TEMP -55 to 125 C). The times were
-taken with `time` on this machine while other simulations shared its 8
-cores, at commit e0dd9c1.
+taken on this machine at commit 86f2be0 (`make layout` and `make test`
+in the CI run), and the margins at commit e0dd9c1.
 
 ## 5 Sign-off
 
@@ -163,8 +159,10 @@ netgen LVS, and the gain row on the extracted core at tt, ss_cold and
 ff_hot). The last line is the verdict, and only SIGNOFF PASS is signed off.
 While rows or parts stay in `signoff/pending` the verdict is at best
 SIGNOFF OPEN. CI (`.ci/run`) installs what it uses, runs `make test` and
-`make layout`, runs `signoff run` on every configuration in `signoff/` and
-prints `signoff/pending`. Planted faults (`tests/faults/`) are applied to a
+`make layout`, runs `signoff run` on every configuration in `signoff/`, the
+two side by side, and prints `signoff/pending`. On a clean clone with an
+empty HOME it took 31 min 17 s on 8 cores at commit 86f2be0 (SIGNOFF PASS
+for `core`, SIGNOFF OPEN for `logta`). Planted faults (`tests/faults/`) are applied to a
 copy by the fault check: a crossed b pair in the NMOS core must fail
 `speed_ratio`, and an n-well cut short in the layout must fail DRC.
 
