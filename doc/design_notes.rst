@@ -379,13 +379,15 @@ corner that gave it, from ``signoff sim signoff/logta.toml BENCH``.
       within 10 mV at tt and ff_hot, and the function bench gave no error at
       the four corners with 12.3 to 16.5 mV. Kept.
 
-   On the extracted core the whole-core turn-on at ss_hot still toggled
-   p_sel three times, with the input kicked by 29.8 mV. The input dummies
-   went from 0.5 to 1 um, and the deglitch time to about 75 ns (about 110
-   ns first, which cost the step bench's settling 60 ns, note 4.21). The
-   function bench then gave no error at ss_hot and ff_hot, with
-   ``handover_cm`` at 23.2 and 17.7 mV (``signoff sim signoff/logta.toml
-   function``, extracted, commit 86f2be0). The row stays open. What remains
+   The deglitch time was raised to about 110 ns with attempt 3, and on the
+   extracted core the whole-core turn-on at ss_hot still toggled p_sel
+   three times, with the input kicked by 29.8 mV. The input dummies went
+   from 0.5 to 1 um. The longer filter cost the step bench's settling
+   (note 4.21), and with the larger dummies the original 50 ns serves: the
+   function bench gives no error at the four corners, with
+   ``handover_cm`` at 23.2 mV at ss_hot, 20.3 mV at ss_cold, 17.7 mV at
+   ff_hot and 13.3 mV at tt (``signoff sim signoff/logta.toml function``,
+   extracted, commit 843228f). The row stays open. What remains
    is the PMOS core's whole-core turn-on, from the dn and dp drift, and the
    NMOS core's turn-off with LP high. A way to hold the NMOS load leg of the
    PMOS core while it is off, which draws no current and takes no charge
@@ -433,17 +435,24 @@ corner that gave it, from ``signoff sim signoff/logta.toml BENCH``.
    disturbances (2.5 % at 300 ns, 2.0 % at 400 ns) keep it out of the 0.5 %
    band until 525 ns. Attempts:
 
-   1. Deglitch time of about 75 ns (note 4.18): 471.9 ns at ss_hot and
-      448.9 ns at ss_cold (``signoff sim signoff/logta.toml step``,
-      extracted, commit 86f2be0). Kept.
+   1. Deglitch time of about 75 ns: 471.9 ns at ss_hot and 448.9 ns at
+      ss_cold (``signoff sim signoff/logta.toml step``, extracted, commit
+      86f2be0, and the sign-off run at that commit).
    2. Half the gate area in the CMFB sense pairs (PMOS 24 by 1.5 um, NMOS
       at L 0.5 um), on the schematic at ss_hot with the 110 ns deglitch:
       394.4 and 388.4 ns against 391.0 ns, so the sense pairs' capacitance
       is not what sets it. Not kept.
+   3. Deglitch time back at 50 ns, which the PMOS core's larger input
+      charge dummies allow (note 4.18): 427.0 ns at ss_hot and 402.4 ns at
+      ss_cold (``signoff sim signoff/logta.toml step``, extracted, commit
+      843228f). Kept.
 
-   The schematic at ss_hot settles in 336.3 ns with the 75 ns deglitch, so
-   about 135 ns comes from the extracted core, where the hand-overs also
-   step the differential output. The row stays open.
+   The schematic at ss_hot settles in 336.3 ns with the 75 ns deglitch,
+   against 471.9 ns extracted, so about 135 ns comes from the extracted
+   core, where the hand-overs also
+   step the differential output. The row stays open. Recovering the
+   amplifier's UGF (more core current, within the power limit) or a smaller
+   differential step at the hand-overs are the ways left.
 
 5 Layout
 --------

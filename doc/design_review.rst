@@ -294,7 +294,7 @@ the findings and what covers them.
      - medium
      - Worst-corner LP-high UGF of 18 MHz or more.
      - rows ``ugf`` and ``settling``.
-     - LP-high UGF 19.4 MHz worst (ss_hot) and settling 471.9 ns at ss_hot (``signoff run signoff/logta.toml``, extracted core, commit 86f2be0), against 24.1 MHz and 290.6 ns at commit e0dd9c1: the larger CMFB loops and the longer deglitch cost the settling budget (design note 4.21). Open.
+     - LP-high UGF 19.4 MHz worst (ss_hot) and settling 471.9 ns at ss_hot (``signoff run signoff/logta.toml``, extracted core, commit 86f2be0), against 24.1 MHz and 290.6 ns at commit e0dd9c1: the larger CMFB loops and the longer deglitch cost the settling budget (design note 4.21). With the deglitch back at 50 ns, 427.0 ns at ss_hot (``signoff sim signoff/logta.toml step``, extracted, commit 843228f). Open.
 
 6 Review of the regulated cascodes
 ----------------------------------

@@ -94,6 +94,13 @@ configuration. They are judged the same way.
 | cmfb_target_mismatch, 30 samples, 3 sigma | -20 to 20 mV | -18.4 mV | tt | met |
 | cmfb_target_mismatch_full, 30 samples, 3 sigma | -20 to 20 mV | -14.7 mV | tt | met |
 
+After this run the deglitch filter went back to 50 ns (commit 843228f),
+which the PMOS core's larger input charge dummies allow. Single-bench runs
+on the extracted core at that commit gave 427.0 ns of settling at ss_hot
+and 402.4 ns at ss_cold, and the function bench no error at the four
+corners with `handover_cm` at 23.2 mV worst (ss_hot). The other rows were
+not run again.
+
 Every row that is not met, and every part that is not built yet, is listed
 with its figure in `signoff/pending`. Design failures are kept in
 `doc/design_notes.rst`, the review findings in `doc/design_review.rst`, the
