@@ -68,6 +68,12 @@ crossings:
 	  done; \
 	done
 
+# Datasheet from a sign-off run (SIGNOFF_RUN names another run folder)
+SIGNOFF_RUN ?= build/signoff
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) scripts/datasheet.py $(SIGNOFF_RUN)
+
 # Vds - Vdsat of the core devices at the binding cases
 margins:
 	$(PYTHON) scripts/margins.py

@@ -1,0 +1,323 @@
+# ----------------------------------------------------------------------------
+# test_datasheet.py   datasheet generator on a small made-up run
+# ----------------------------------------------------------------------------
+import json
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCRIPT = os.path.join(ROOT, "scripts", "datasheet.py")
+CASES = os.path.join(ROOT, "tests", "cases")
+SIGNOFF = os.path.join(CASES, "datasheet_signoff")
+RUN = os.path.join(CASES, "datasheet_run")
+FREQUENCY = np.logspace(1, 9, 161)
+
+# step bench loop: T = 49 at low frequency, poles at 100 kHz and 20 MHz
+LOOP_GAIN = 49.0
+
+
+# ============================================================================
+# Bench outputs
+# ============================================================================
+def write_columns(path, names, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, np.column_stack(columns), fmt="%.10e")
+
+
+def write_ac(folder, lp):
+    os.makedirs(folder)
+    with open(os.path.join(folder, "cells.spice"), "w") as handle:
+        handle.write("* The cells of bench ac\n* ncore, extracted by Magic\n* cmp\n")
+    with open(os.path.join(folder, "points.txt"), "w") as handle:
+        for index, icm in enumerate((0.72, 0.80, 0.92), start=1):
+            handle.write(f"ac_point{index}.dat {icm:.2f} up {lp}\n")
+            gain = 10 ** ((60 + index) / 20) / ((1 + 1j * FREQUENCY / 2e4) * (1 + 1j * FREQUENCY / 1e8))
+            closed = gain / (1 + gain)
+            write_columns(os.path.join(folder, f"ac_point{index}.dat"), ["frequency", "cl_re", "cl_im"],
+                          [FREQUENCY, closed.real, closed.imag])
+
+
+def write_step(folder):
+    os.makedirs(folder)
+    with open(os.path.join(folder, "cells.spice"), "w") as handle:
+        handle.write("* The cells of bench step\n* ncore, extracted by Magic\n")
+    time = np.arange(0, 2500e-9 + 1e-12, 1e-9)
+    outd = np.full_like(time, -0.098)
+    rising = (time >= 500e-9) & (time < 1500e-9)
+    outd[rising] = 0.098 - 0.196 * np.exp(-(time[rising] - 500e-9) / 50e-9)
+    falling = time >= 1500e-9
+    outd[falling] = -0.098 + 0.196 * np.exp(-(time[falling] - 1500e-9) / 50e-9)
+    write_columns(os.path.join(folder, "step.dat"), ["time", "outd"], [time, outd])
+
+    # double injection: equal voltage and current ratios of 2 T + 1 give a loop gain T
+    loop = LOOP_GAIN / ((1 + 1j * FREQUENCY / 1e5) * (1 + 1j * FREQUENCY / 2e7))
+    ratio = 2 * loop + 1
+    with open(os.path.join(folder, "loop_points.txt"), "w") as handle:
+        handle.write("\n")
+        for point, icm in enumerate((0.717, 0.820, 0.921), start=1):
+            write_columns(os.path.join(folder, f"loop{point}_v.dat"), ["frequency", "tv_re", "tv_im"],
+                          [FREQUENCY, ratio.real, ratio.imag])
+            write_columns(os.path.join(folder, f"loop{point}_i.dat"), ["frequency", "ti_re", "ti_im"],
+                          [FREQUENCY, ratio.real, ratio.imag])
+            handle.write(f"loop{point} {icm} point{point} 1\n")
+
+
+def write_function(folder):
+    """One hand-over at 30 us with a 5 mV output common-mode kick 40 ns later."""
+    os.makedirs(folder)
+    time = np.arange(0, 182e-6, 20e-9)
+    vdd = np.full_like(time, 1.8)
+    icm = np.interp(time, [0, 10e-6, 50e-6, 90e-6], [0.72, 0.72, 0.92, 0.72])
+    n_sel = np.where(time >= 30e-6, 1.8, 0.0)
+    kick = np.where(time >= 30.04e-6, 0.005 * np.exp(-(time - 30.04e-6) / 100e-9), 0.0)
+    names = ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(n_sel)", "v(p_sel)",
+             "n_en", "n_full", "p_en", "p_full", "v(vdd)"]
+    write_columns(os.path.join(folder, "function.dat"), names,
+                  [time, icm, icm, 0.84 + kick, 0.84 + kick, n_sel, vdd, n_sel, vdd - n_sel, vdd, vdd, vdd])
+    with open(os.path.join(folder, "segments.txt"), "w") as handle:
+        handle.write("lp_high_up 1 10e-6 50e-6\nlp_high_down 1 50e-6 90e-6\n")
+
+
+def make_run(folder, step=True):
+    shutil.copytree(RUN, folder)
+    spec = os.path.join(folder, "logta", "spec")
+    write_ac(os.path.join(spec, "ac", "tt_lp_1"), 1)
+    write_ac(os.path.join(spec, "ac", "tt_lp_0"), 0)
+    if step:
+        for corner in ("tt", "ss_hot"):
+            write_step(os.path.join(spec, "step", corner))
+    write_function(os.path.join(spec, "function", "ss_hot"))
+    os.makedirs(os.path.join(spec, "function", "tt"))
+    with open(os.path.join(spec, "function", "tt", "post.log"), "w") as handle:
+        handle.write("# supply current with LP high: 156.5 uA outside, 140.0 uA inside the window\nerrors = 0\n")
+    os.makedirs(os.path.join(spec, "trip", "ff_hot"))
+    with open(os.path.join(spec, "trip", "ff_hot", "cells.spice"), "w") as handle:
+        handle.write("* The cells of bench trip\n* bias\n* cmp\n")
+
+
+def generate(run, out):
+    return subprocess.run([sys.executable, SCRIPT, run, "--signoff", SIGNOFF, "--out", os.path.join(out, "datasheet.md")],
+                          capture_output=True, text=True)
+
+
+def table_line(text, first):
+    lines = [line for line in text.splitlines() if line.startswith(f"| {first} |")]
+    if len(lines) != 1:
+        raise AssertionError(f"{len(lines)} table lines start with '{first}'")
+    return lines[0]
+
+
+# ============================================================================
+# Known content
+# ============================================================================
+class KnownRun(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.mkdtemp(prefix="datasheet_")
+        cls.run_folder = os.path.join(cls.folder, "run")
+        cls.out = os.path.join(cls.folder, "doc")
+        make_run(cls.run_folder)
+        cls.result = generate(cls.run_folder, cls.out)
+        path = os.path.join(cls.out, "datasheet.md")
+        cls.text = ""
+        if os.path.isfile(path):
+            with open(path) as handle:
+                cls.text = handle.read()
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder)
+
+    def test_exit_and_files(self):
+        self.assertEqual(self.result.returncode, 0, self.result.stderr)
+        for name in ("datasheet.md", "datasheet_ac.png", "datasheet_step.png", "datasheet_handover.png"):
+            path = os.path.join(self.out, name)
+            self.assertTrue(os.path.isfile(path), name)
+            self.assertLess(os.path.getsize(path), 100_000, name)
+
+    def test_generated_header(self):
+        head = "\n".join(self.text.splitlines()[:4])
+        self.assertIn("generated by `make datasheet`", head)
+        self.assertIn("record no commit, so the commit given is that of the checkout at generation", head)
+        self.assertIn("1 of the 1 source files that the run read differs from this checkout: `circuit/logta.sp`", self.text)
+
+    def test_rows(self):
+        for line in ("| `gain` | >= 55 dB | not run | 62.22 dB at ff_hot, LP high | not built | met |",
+                     "| `settling` | <= 400 ns | not run | 427 ns at ss_hot | not built | missed |",
+                     "| `power` | <= 0.36 mW | 0.25165 mW at tt | not run | not built | met |",
+                     "| `power_full` | none, reported | 0.35699 mW at tt | not run | not built | reported (stretch) |",
+                     "| `hysteresis` | 10 to 16 mV | 10.42 mV at ff_hot | not run | not built | met |",
+                     "| `model_ugf` | <= 15 % | not built | not built | not built | not built |",
+                     "| `noise` | <= 150 uVrms | not run | not run | not built | not run |",
+                     "| `gain` | >= 55 dB | 63.1 dB at tt, LP low | met |"):
+            self.assertIn(line, self.text)
+
+    def test_open_rows_carry_pending_reasons(self):
+        self.assertIn("| `settling` | missed | 427.0 ns at ss_hot against 400 ns, test reason one |", self.text)
+        self.assertIn("| `handover_cm` | missed | 23.2 mV at ss_hot against 10 mV, test reason two |", self.text)
+        self.assertIn("| `noise` | not run | not in the pending list |", self.text)
+
+    def test_worst_at_each_corner(self):
+        self.assertIn("| `gain` | dB | 64.15 | not run | not run | 62.22 |", self.text)
+        self.assertIn("| `settling` | ns | 349.7 | not run | 427 | not run |", self.text)
+        self.assertIn("| `cmfb_target_mismatch` | mV | -18.4 | not judged | not judged | not judged |", self.text)
+
+    def test_feedback_gain(self):
+        line = [line for line in self.text.splitlines() if line.startswith("| tt | 0.717 |")][0]
+        fields = [field.strip() for field in line.strip("|").split("|")]
+        self.assertEqual(fields[2:4], ["33.8", "39.8"])
+        self.assertEqual(fields[6], "-2.00")
+        self.assertIn("| tt | -98.0 | 98.0 | -98.0 | -0.9800 (-2.00 %) | -0.9800 (-2.00 %) |", self.text)
+        self.assertIn("| ss_cold | not run | not run | not run | not run | not run |", self.text)
+
+    def test_handover_and_power(self):
+        self.assertIn("The excursion is 5 mV after n_en rises at 30 us", self.text)
+        self.assertIn("| tt | 156.5 | 140.0 | 0.252 |", self.text)
+        self.assertIn("| ss_cold | not run | not run | not run |", self.text)
+
+    def test_faults(self):
+        line = table_line(self.text, "`datasheet_fault`")
+        self.assertIn("This one is an input of the datasheet tests, is never applied and holds no change.", line)
+        self.assertNotIn("Deliberate", line)
+        self.assertIn("| pass | caught by spec:gain", line)
+        self.assertIn("| `fault_logic` | the test logic fault is not built yet |", self.text)
+
+    def test_figures_name_their_run(self):
+        for caption in ("Figure 1.", "Figure 2.", "Figure 3."):
+            line = [line for line in self.text.splitlines() if line.startswith(caption)][0]
+            self.assertIn("`signoff run signoff/logta.toml`", line)
+            self.assertIn("commit ", line)
+            self.assertIn("corner", line)
+
+
+# ============================================================================
+# Order, commit and missing benches
+# ============================================================================
+class Variants(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp(prefix="datasheet_")
+        self.run_folder = os.path.join(self.folder, "run")
+        self.out = os.path.join(self.folder, "doc")
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def text(self):
+        with open(os.path.join(self.out, "datasheet.md")) as handle:
+            return handle.read()
+
+    def test_reversed_values_and_recorded_commit(self):
+        make_run(self.run_folder)
+        path = os.path.join(self.run_folder, "logta", "spec", "values.csv")
+        with open(path) as handle:
+            header, *rows = handle.read().splitlines()
+        with open(path, "w") as handle:
+            handle.write("\n".join([header, *reversed(rows)]) + "\n")
+        report = os.path.join(self.run_folder, "logta", "report.json")
+        with open(report) as handle:
+            content = json.load(handle)
+        content["commit"] = "abc1234"
+        with open(report, "w") as handle:
+            json.dump(content, handle)
+        result = generate(self.run_folder, self.out)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        text = self.text()
+        self.assertIn("made at commit abc1234 as its report records", text)
+        self.assertIn("| `gain` | dB | 64.15 | not run | not run | 62.22 |", text)
+        self.assertIn("| `settling` | ns | 349.7 | not run | 427 | not run |", text)
+        self.assertIn("| `cmfb_target_mismatch` | mV | -18.4 |", text)
+        self.assertIn("| `hysteresis` | mV | 11.14 | not run | not run | 10.42 |", text)
+
+    def test_missing_step_bench_is_not_run(self):
+        make_run(self.run_folder, step=False)
+        result = generate(self.run_folder, self.out)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        text = self.text()
+        self.assertIn("| tt | not run | not run | not run | not run | not run | not run |", text)
+        self.assertIn("The step bench was not run at any corner", text)
+        self.assertFalse(os.path.exists(os.path.join(self.out, "datasheet_step.png")))
+
+
+# ============================================================================
+# Missing or garbled inputs
+# ============================================================================
+class BadInputs(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp(prefix="datasheet_")
+        self.run_folder = os.path.join(self.folder, "run")
+        self.out = os.path.join(self.folder, "doc")
+        make_run(self.run_folder)
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def edit(self, relative, old, new):
+        path = os.path.join(self.run_folder, relative)
+        with open(path) as handle:
+            text = handle.read()
+        self.assertIn(old, text)
+        with open(path, "w") as handle:
+            handle.write(text.replace(old, new, 1))
+
+    def refused(self, message):
+        result = generate(self.run_folder, self.out)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn(message, result.stderr)
+        self.assertFalse(os.path.exists(os.path.join(self.out, "datasheet.md")))
+
+    def test_missing_values(self):
+        os.remove(os.path.join(self.run_folder, "logta", "spec", "values.csv"))
+        self.refused("values missing")
+
+    def test_missing_core_run(self):
+        shutil.rmtree(os.path.join(self.run_folder, "core"))
+        self.refused("no sign-off run of core")
+
+    def test_value_not_a_number(self):
+        self.edit("logta/spec/values.csv", "gain,tt lp=1,70.0", "gain,tt lp=1,seventy")
+        self.refused("is not a number")
+
+    def test_values_header(self):
+        self.edit("logta/spec/values.csv", "row,where,value,unit,netlist", "row,where,value")
+        self.refused("header")
+
+    def test_table_row_cut_short(self):
+        self.edit("logta/spec/table.md", "| ss_hot | 314.2 | 427 | missed on the schematic |", "| ss_hot |")
+        self.refused("columns")
+
+    def test_table_row_unknown(self):
+        self.edit("logta/spec/table.md", "| test gain |", "| some other gain |")
+        self.refused("is not in the logta configuration")
+
+    def test_table_disagrees_with_values(self):
+        self.edit("logta/spec/table.md", "| 62.22 | dB | ff_hot lp=1 |", "| 52.22 | dB | ff_hot lp=1 |")
+        self.refused("is none of its values.csv figures")
+
+    def test_report_not_json(self):
+        with open(os.path.join(self.run_folder, "logta", "report.json"), "w") as handle:
+            handle.write('{"verdict": "OPEN", "checks": {')
+        self.refused("not JSON")
+
+    def test_garbled_ac_waveform(self):
+        path = os.path.join(self.run_folder, "logta", "spec", "ac", "tt_lp_1", "ac_point2.dat")
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+        lines[5] = "1.0e+03 nan 0.0"
+        with open(path, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        self.refused("NaN")
+
+    def test_missing_loop_file(self):
+        os.remove(os.path.join(self.run_folder, "logta", "spec", "step", "tt", "loop2_i.dat"))
+        self.refused("waveform file missing")
+
+
+if __name__ == "__main__":
+    unittest.main()
