@@ -69,7 +69,15 @@ foreach level 0.72 0.74 0.76 0.78 0.80 0.82 0.84 0.86 0.88 0.90 0.92 0.92 0.90 0
     alterparam nsn = $state_n
     alterparam nsp = $state_p
     reset
-    op
+    ac dec 10 100 1g
+    let cl = v(outp) - v(outn)
+    let cl_re = real(cl)
+    let cl_im = imag(cl)
+    set file = "ac_point$&count"
+    wrdata {$file}.dat cl_re cl_im
+
+    * state at the ac analysis's own operating point
+    setplot previous
     let nlev = v(n_sel)/v(vdd)
     let plev = v(p_sel)/v(vdd)
     echo "$&nlev $&plev" >> states.txt
@@ -89,12 +97,6 @@ foreach level 0.72 0.74 0.76 0.78 0.80 0.82 0.84 0.86 0.88 0.90 0.92 0.92 0.90 0
     let lp_high = floor(v(lp)/v(vdd) + 0.5)
     set mode = "$&lp_high"
     echo "icm $level $direction: n_sel $state_n p_sel $state_p"
-    ac dec 10 100 1g
-    let cl = v(outp) - v(outn)
-    let cl_re = real(cl)
-    let cl_im = imag(cl)
-    set file = "ac_point$&count"
-    wrdata {$file}.dat cl_re cl_im
     echo "{$file}.dat $level $direction $mode" >> points.txt
   end
 end

@@ -27,7 +27,12 @@ echo "" > points.txt
 alterparam icm = 0.75
 reset
 alter vrefn dc = 0.725
-op
+ac dec 10 100 1g
+let cl = v(outp) - v(outn)
+let cl_re = real(cl)
+let cl_im = imag(cl)
+wrdata acend_low.dat cl_re cl_im
+setplot previous
 let nlev = v(n_sel)/v(vdd)
 let plev = v(p_sel)/v(vdd)
 echo "$&nlev $&plev" >> states.txt
@@ -36,11 +41,6 @@ let window = floor(v(n_sel)/v(vdd) + 0.5)*floor(v(p_sel)/v(vdd) + 0.5)
 set inside = "$&window"
 let lp_high = floor(v(lp)/v(vdd) + 0.5)
 set mode = "$&lp_high"
-ac dec 10 100 1g
-let cl = v(outp) - v(outn)
-let cl_re = real(cl)
-let cl_im = imag(cl)
-wrdata acend_low.dat cl_re cl_im
 if $inside
   echo "acend_low.dat 0.75 window $mode" >> points.txt
 else
@@ -51,18 +51,18 @@ end
 alterparam icm = 0.86
 reset
 alter vrefp dc = 0.885
-op
+ac dec 10 100 1g
+let cl = v(outp) - v(outn)
+let cl_re = real(cl)
+let cl_im = imag(cl)
+wrdata acend_high.dat cl_re cl_im
+setplot previous
 let nlev = v(n_sel)/v(vdd)
 let plev = v(p_sel)/v(vdd)
 echo "$&nlev $&plev" >> states.txt
 print v(n_sel) v(p_sel)
 let window = floor(v(n_sel)/v(vdd) + 0.5)*floor(v(p_sel)/v(vdd) + 0.5)
 set inside = "$&window"
-ac dec 10 100 1g
-let cl = v(outp) - v(outn)
-let cl_re = real(cl)
-let cl_im = imag(cl)
-wrdata acend_high.dat cl_re cl_im
 if $inside
   echo "acend_high.dat 0.86 window $mode" >> points.txt
 else

@@ -83,7 +83,14 @@ foreach region 1 2 3
     alterparam nsp = 0
   end
   reset
-  op
+  alter vinjp ac = 1
+  alter vinjn ac = 1
+  ac dec 10 100 1g
+  let tv = -(v(drain_p) + v(drain_n))/(v(outp) + v(outn))
+  let tv_re = real(tv)
+  let tv_im = imag(tv)
+  wrdata cm{$region}_v.dat tv_re tv_im
+  setplot previous
   let nlev = v(n_sel)/v(vdd)
   let plev = v(p_sel)/v(vdd)
   echo "$&nlev $&plev" >> states.txt
@@ -92,13 +99,6 @@ foreach region 1 2 3
   let level = (v(inp) + v(inn))/2
   set mode = "$&lp_high"
   set icm_level = "$&level"
-  alter vinjp ac = 1
-  alter vinjn ac = 1
-  ac dec 10 100 1g
-  let tv = -(v(drain_p) + v(drain_n))/(v(outp) + v(outn))
-  let tv_re = real(tv)
-  let tv_im = imag(tv)
-  wrdata cm{$region}_v.dat tv_re tv_im
   alter vinjp ac = 0
   alter vinjn ac = 0
   alter iinjp ac = 1

@@ -19,16 +19,16 @@ save outp outn n_sel p_sel vdd
 foreach mode 1 0
   alterparam lp = $mode
   reset
-  op
-  let nlev = v(n_sel)/v(vdd)
-  let plev = v(p_sel)/v(vdd)
-  echo "$&nlev $&plev" >> states.txt
-  print v(n_sel) v(p_sel)
   ac dec 10 100 1g
   let cl = v(outp) - v(outn)
   let cl_re = real(cl)
   let cl_im = imag(cl)
   wrdata speed_lp{$mode}.dat cl_re cl_im
+  setplot previous
+  let nlev = v(n_sel)/v(vdd)
+  let plev = v(p_sel)/v(vdd)
+  echo "$&nlev $&plev" >> states.txt
+  print v(n_sel) v(p_sel)
 end
 .endc
 .end

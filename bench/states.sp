@@ -44,3 +44,7 @@
 * Newton pass before it is skipped, which saves about a quarter of each
 * operating point's time.
 .option noopiter
+
+* An ac analysis finds its own operating point, so the benches take the
+* state from that point (kept as a plot of its own) and run no op before it.
+.option keepopinfo

@@ -74,7 +74,12 @@ foreach point 1 2 3
   reset
   alter vinjp ac = 0.5
   alter vinjn ac = -0.5
-  op
+  ac dec 20 10 10g
+  let tv = -(v(net_p) - v(net_n))/(v(inp) - v(inn))
+  let tv_re = real(tv)
+  let tv_im = imag(tv)
+  wrdata loop{$point}_v.dat tv_re tv_im
+  setplot previous
   let nlev = v(n_sel)/v(vdd)
   let plev = v(p_sel)/v(vdd)
   echo "$&nlev $&plev" >> states.txt
@@ -82,11 +87,6 @@ foreach point 1 2 3
   let lp_high = floor(v(lp)/v(vdd) + 0.5)
   set mode = "$&lp_high"
   set level = "$&icm"
-  ac dec 20 10 10g
-  let tv = -(v(net_p) - v(net_n))/(v(inp) - v(inn))
-  let tv_re = real(tv)
-  let tv_im = imag(tv)
-  wrdata loop{$point}_v.dat tv_re tv_im
   alter vinjp ac = 0
   alter vinjn ac = 0
   alter iinjp ac = 0.5

@@ -180,7 +180,24 @@ its cause and the fix that stands in the sources. Figures are at tt (1.80 V,
    of their own at the 0.80 V point, the ac sweep reuses a downward point
    held in the same state as its upward one (14 operating points instead
    of 22), every operating point skips the plain Newton pass, and CI runs
-   the two configurations side by side.
+   the two configurations side by side. That gave 32 min 51 s at commit
+   e1a732a.
+
+   An ngspice ac analysis always solves its own operating point, so each
+   small-signal point was solved twice, once by the ``op`` before it. The
+   extracted ac point at 0.80 V took 8.1 s for the ``op`` and 8.3 s for the
+   ``ac``, of which 0.12 s was the frequency sweep itself (``rusage all``,
+   tt, one thread). The ac, acends, speed, cmloop and step benches now run
+   no ``op`` before an ac analysis and read the detector state from the
+   operating point that ``.option keepopinfo`` keeps as a plot of its own.
+   The function bench sweeps at 10 mV/us only from 0.66 to 0.88 V source
+   common mode, which holds both thresholds with every trip point that
+   mismatch reaches, and at 60 mV/us outside, with holds at 0.60 and
+   1.00 V for the checkpoints at the range ends, so its transient is 137 us
+   long instead of 182 us. A square wave toggling every 1 us was tried
+   with a 126 us transient and saved no more time, because each toggle
+   edge costs time steps, and it put gain checkpoints within 40 ns after a
+   hand-over.
 
 4 Corners, mismatch and hand-over
 ---------------------------------
@@ -453,6 +470,46 @@ corner that gave it, from ``signoff sim signoff/logta.toml BENCH``.
    step the differential output. The row stays open. Recovering the
    amplifier's UGF (more core current, within the power limit) or a smaller
    differential step at the hand-overs are the ways left.
+
+4.22 Function checks with mismatch
+   With eight mismatch samples at tt, ss_cold and ff_hot the function bench
+   still counts errors of three kinds, while every corner without mismatch
+   gives none. A hand-over undoes itself (n_sel or p_sel and their segment
+   lines change three times in one crossing), because the output
+   common-mode excursion at the hand-over (``handover_cm``, up to 23 mV,
+   note 4.18) moves the input common mode by half its size, which with the
+   sample's trip offset reaches past the hysteresis. The selection is judged
+   wrong at a checkpoint 11 mV from a threshold, where the sample's trip
+   point lies (``trip_guard`` holds every trip point within 13.5 mV, against
+   the checker's 10 mV guard band). The closed-loop gain reads -0.82 to
+   -0.89 or -1.16 to -1.54 at a checkpoint 0.5 to 2.5 us after a hand-over,
+   because the two loops' targets differ by the sample's mismatch and the
+   output common mode is still settling there. The recorded attempts:
+
+   1. Comparator rebuilt with cross-coupled hysteresis and the Vref side
+      from the same split devices (notes 4.6 and 4.7): comparator offset
+      sigma from 4.2 to 3.2 to 3.4 mV and every trip point within 13.5 mV,
+      so the trip spread is inside the budget of 17 mV. The selection errors
+      11 to 13 mV from a threshold remain, since half the hysteresis (5.2
+      to 6.1 mV) and three sigma of offset (about 10 mV) reach 15 mV.
+   2. CMFB loops at two and three times their current with drawn fingers
+      matched to their mirrors (notes 4.17, 4.19 and 4.20): the target
+      difference between the loops is within 18.4 mV at three sigma, and no
+      sample holds the output common mode away from vocm. The settling of
+      the output common mode after a hand-over with mismatch remains.
+   3. Deglitch time of about 75 ns (sign-off run at commit 86f2be0): 0 to
+      24 errors at ff_hot (5 of 8 samples fail), 0 to 12 at tt (3 fail)
+      and 0 to 2 at ss_cold (1 fails).
+   4. Deglitch time back at 50 ns with the PMOS core's larger input charge
+      dummies (note 4.18), with the function bench of note 3.8: 0 to 18
+      errors at tt (6 of 8 samples fail), 0 to 6 at ss_cold (5 fail) and
+      0 to 24 at ff_hot (5 of 8 fail), 16 of 24 runs in all, extracted (``signoff sim
+      signoff/logta.toml function --samples 8``, on commit 9b0e6aa with the
+      bench changes of note 3.8).
+
+   The row stays open. The hand-overs that undo themselves go with
+   ``handover_cm``, and the checkpoints after a hand-over with the loops'
+   target difference.
 
 5 Layout
 --------

@@ -14,20 +14,21 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "scripts", "function_check.py")
 COLUMNS = ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(src_p)", "v(src_n)",
            "v(n_sel)", "v(p_sel)", "n_en", "n_full", "p_en", "p_full", "supply", "v(vdd)"]
-SEGMENTS = [("lp_high_up", 1, 10e-6, 50e-6), ("lp_high_down", 1, 50e-6, 90e-6),
-            ("lp_low_up", 0, 100e-6, 140e-6), ("lp_low_down", 0, 140e-6, 180e-6)]
+SEGMENTS = [("lp_high_up", 1, 10e-6, 42e-6), ("lp_high_down", 1, 42e-6, 71e-6),
+            ("lp_low_up", 0, 75e-6, 107e-6), ("lp_low_down", 0, 107e-6, 136e-6)]
 VDD = 1.8
 
 
 def ideal_run():
     """A perfect amplifier: ICM sweeps as in the bench, selection by the truth table."""
-    time = np.arange(0, 182e-6, 5e-9)
-    source_cm = np.interp(time, [0, 5e-6, 10e-6, 50e-6, 90e-6, 100e-6, 140e-6, 180e-6, 182e-6],
-                          [0, 0.6, 0.6, 1.0, 0.6, 0.6, 1.0, 0.6, 0.6])
+    time = np.arange(0, 137e-6, 5e-9)
+    corners = [0, 5, 13, 14, 36, 38, 42, 44, 66, 67, 78, 79, 101, 103, 107, 109, 131, 132, 137]
+    levels = [0, 0.6, 0.6, 0.66, 0.88, 1.0, 1.0, 0.88, 0.66, 0.6, 0.6, 0.66, 0.88, 1.0, 1.0, 0.88, 0.66, 0.6, 0.6]
+    source_cm = np.interp(time, np.array(corners) * 1e-6, levels)
     toggles = np.floor((time - 11e-6) / 2e-6)
     source_d = np.where((time >= 11e-6) & (toggles % 2 == 0), 0.01, -0.01)
     icm = (source_cm + 0.84) / 2
-    lp = (time < 92e-6).astype(float)
+    lp = (time < 72e-6).astype(float)
     rising = np.gradient(source_cm) >= 0
     n_sel = np.where(rising, icm > 0.782, icm > 0.768).astype(float)
     p_sel = np.where(rising, icm < 0.837, icm < 0.823).astype(float)
@@ -73,7 +74,7 @@ class FunctionCheck(unittest.TestCase):
 
     def test_wrong_selection(self):
         columns = ideal_run()
-        window = (columns["time"] > 28e-6) & (columns["time"] < 31e-6)
+        window = (columns["time"] > 25e-6) & (columns["time"] < 28e-6)
         columns["n_full"][window] = VDD
         self.assertGreaterEqual(self.errors(self.run_check(columns)), 1)
 
@@ -92,7 +93,7 @@ class FunctionCheck(unittest.TestCase):
 
     def test_output_common_mode(self):
         columns = ideal_run()
-        late = columns["time"] > 150e-6
+        late = columns["time"] > 100e-6
         columns["v(outp)"][late] += 0.03
         columns["v(outn)"][late] += 0.03
         self.assertGreaterEqual(self.errors(self.run_check(columns)), 1)
@@ -104,7 +105,7 @@ class FunctionCheck(unittest.TestCase):
 
     def test_window_current(self):
         columns = ideal_run()
-        window = (columns["v(n_sel)"] > 0.9) & (columns["v(p_sel)"] > 0.9) & (columns["time"] < 90e-6)
+        window = (columns["v(n_sel)"] > 0.9) & (columns["v(p_sel)"] > 0.9) & (columns["time"] < 71e-6)
         columns["supply"][window] = 80e-6
         self.assertGreaterEqual(self.errors(self.run_check(columns)), 1)
 
@@ -123,7 +124,7 @@ class FunctionCheck(unittest.TestCase):
 
     def test_short_run_fails(self):
         columns = ideal_run()
-        keep = columns["time"] < 120e-6
+        keep = columns["time"] < 100e-6
         result = self.run_check({name: values[keep] for name, values in columns.items()})
         self.assertNotEqual(result.returncode, 0)
         self.assertNotIn("errors = ", result.stdout)
