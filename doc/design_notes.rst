@@ -504,8 +504,7 @@ corner that gave it, from ``signoff sim signoff/logta.toml BENCH``.
       dummies (note 4.18), with the function bench of note 3.8: 0 to 18
       errors at tt (6 of 8 samples fail), 0 to 6 at ss_cold (5 fail) and
       0 to 24 at ff_hot (5 of 8 fail), 16 of 24 runs in all, extracted (``signoff sim
-      signoff/logta.toml function --samples 8``, on commit 9b0e6aa with the
-      bench changes of note 3.8).
+      signoff/logta.toml function --samples 8``, commit 62f0569).
 
    The row stays open. The hand-overs that undo themselves go with
    ``handover_cm``, and the checkpoints after a hand-over with the loops'
