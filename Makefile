@@ -68,6 +68,15 @@ crossings:
 	  done; \
 	done
 
+# Verilog-A model fitted from the schematic blocks, against the transistors
+.PHONY: model model-records
+model:
+	$(PYTHON) model/bench.py --corner $(CORNER) --vdd $(VDD) --temp $(TEMP)
+
+# Model records at every corner of the limits, outside CI
+model-records:
+	$(PYTHON) model/records.py
+
 # Datasheet from a sign-off run (SIGNOFF_RUN names another run folder)
 SIGNOFF_RUN ?= build/signoff
 .PHONY: datasheet
