@@ -121,12 +121,11 @@ def write_rst(path, results):
              "transistor benches can. The model's gm and ro follow the input common mode between",
              "0.72 and 0.92 V from three block fits. Outside that range they are extrapolated.", "",
              f"The records come from ``make model-records`` at {revision()}, at the corners",
-             f"{', '.join(results)} of the limits. Inside 0.72 to 0.92 V the model "
-             + ("misses a limit of the specification at the points below." if found else
-                "meets the gain, UGF and phase-margin limits of the specification at every point."), ""]
+             f"{', '.join(results)} of the limits. Inside 0.72 to 0.92 V the model",
+             ("misses a limit of the specification at the points below." if found else
+              "meets the gain, UGF and phase-margin limits of the specification at every point."), ""]
     lines += [f"- {item}" for item in found] + ([""] if found else [])
     lines += [
-             "1 Input common-mode sweep", "-------------------------", "",
              "1 Input common-mode sweep", "-------------------------", "",
              "The table gives the worst figures of the open-loop sweep in 2 mV steps, over the",
              "specified range and over the whole record. The full sweep is in",
