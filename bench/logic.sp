@@ -12,6 +12,10 @@ Logta control logic bench
 * ============================================================================
 .model amplifier logta
 
+* Gear integration, because under the trapezoidal rule the time step fell
+* to about 30 ps from 0.84 us on and the run did not end in 20 minutes.
+.option method=gear
+
 Vdd     vdd     0  1.8
 Vocm    vocm    0  0.84
 Vrefn   vrefn   0  0.775

@@ -19,7 +19,9 @@ let plev = v(p_sel)/v(vdd)
 echo "$&nlev $&plev" >> states.txt
 print v(n_sel) v(p_sel)
 noise v(outp,outn) vac dec 20 1k 10meg
-setplot noise2
+
+* The integrated noise is the plot that the analysis leaves current, and
+* keepopinfo (bench/states.sp) adds an operating-point plot before it.
 let noise_uvrms = inoise_total*1e6
 echo "noise_uvrms = $&noise_uvrms"
 .endc

@@ -2,8 +2,10 @@ Logta trip bench
 * ----------------------------------------------------------------------------
 * trip.sp   window detector trip points and hysteresis
 * ----------------------------------------------------------------------------
-* Both inputs ramp together at 1 mV/us, up and then down, so each trip point
-* carries less than 0.1 mV of comparator and deglitch delay.
+* Both inputs ramp together at 1 mV/us from 0.745 to 0.865 V, up and then
+* down, so each trip point carries less than 0.1 mV of comparator and
+* deglitch delay. Every trip point within 30 mV of its reference lies on
+* the slow part, and the ramp runs at 9 mV/us outside it.
 .include circuit/bias.sp
 .include circuit/cmp.sp
 .include circuit/windet.sp
@@ -17,7 +19,8 @@ Vrefp   vrefp  0      0.830
 Ibias   vdd    ibias  10u
 
 * input common mode through the amplifier's source impedance
-Vicm    ramp   0      pwl(0 0.70 5u 0.70 205u 0.90 210u 0.90 410u 0.70 415u 0.70)
+Vicm    ramp   0      pwl(0 0.70 5u 0.70 10u 0.745 130u 0.865 135u 0.90 140u 0.90
++                         145u 0.865 265u 0.745 270u 0.70 275u 0.70)
 Rinp    ramp   inp    100k
 Rinn    ramp   inn    100k
 Cinp    inp    0      0.2p
@@ -40,7 +43,7 @@ Cp_sel   p_sel  0     20f
 set wr_singlescale
 set wr_vecnames
 save inp n_sel p_sel vdd
-tran 10n 415u 0 50n
+tran 10n 275u 0 50n
 wrdata trip.dat v(inp) v(n_sel) v(p_sel) v(vdd)
 .endc
 .end

@@ -197,7 +197,18 @@ its cause and the fix that stands in the sources. Figures are at tt (1.80 V,
    long instead of 182 us. A square wave toggling every 1 us was tried
    with a 126 us transient and saved no more time, because each toggle
    edge costs time steps, and it put gain checkpoints within 40 ns after a
-   hand-over.
+   hand-over. The trip bench likewise ramps at 1 mV/us only from 0.745 to
+   0.865 V, where every trip point within 30 mV of its reference lies, and
+   at 9 mV/us outside (275 us instead of 415 us, the same trip points at
+   tt). A maximum time step of 40 ns in the function bench saved 13 % of
+   its time but moved ``handover_cm`` by up to 7 mV, so it stays at 20 ns.
+
+3.9 Logic bench stalled by the trapezoidal rule
+   The co-simulation bench of the control logic ran in 4 s against an
+   early model, and with the final model's default parameters its time
+   step fell to about 30 ps from 0.84 us on, and in the sign-off run at
+   commit c87c5fc it had not ended after 20 minutes. The bench now
+   integrates with Gear's method and runs in 4.2 s with no failure.
 
 4 Corners, mismatch and hand-over
 ---------------------------------
