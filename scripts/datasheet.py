@@ -596,9 +596,59 @@ def section_selection(context):
     return lines
 
 
+MODEL_ROWS = {"gain": ("gain", (1, 0), min), "ugf": ("ugf", (1,), min), "phase_margin": ("pm", (1, 0), min)}
+
+
+def model_tables(spec_folder, corners):
+    """Model columns of the model bench's table at each corner: (icm, lp) -> figures."""
+    tables = {}
+    for corner in corners:
+        path = os.path.join(spec_folder, "model", corner, "command.log")
+        if not os.path.isfile(path):
+            continue
+        points = {}
+        with open(path) as handle:
+            for line in handle:
+                # icm, lp, the cores on (one or two words), then transistor and
+                # model pairs of gain, UGF and phase margin, and the UGF error
+                fields = line[1:].split() if line.startswith("#") else []
+                if len(fields) < 10 or fields[1] not in ("0", "1"):
+                    continue
+                try:
+                    icm, lp = float(fields[0]), int(fields[1])
+                except ValueError:
+                    continue
+                try:
+                    numbers = [float(field) for field in fields[-7:]]
+                except ValueError:
+                    raise DatasheetError(f"{path}: garbled model line '{line.strip()}'") from None
+                gain, ugf, margin = numbers[1], numbers[3], numbers[5]
+                points[icm, lp] = {"gain": gain, "ugf": ugf, "pm": margin}
+        if not points:
+            raise DatasheetError(f"{path}: no model table")
+        tables[corner] = points
+    return tables
+
+
+def model_cell(context, name):
+    """Worst model figure of a row over the corners where the model bench ran."""
+    if "model" in context["pending"]:
+        return "not built"
+    if name not in MODEL_ROWS:
+        return "not modelled"
+    key, modes, pick = MODEL_ROWS[name]
+    found = [(points[icm, lp][key], corner) for corner, points in context["model"].items()
+             for icm, lp in points if lp in modes]
+    if not found:
+        return "not run"
+    value, corner = pick(found)
+    unit = {"gain": "dB", "ugf": "MHz", "pm": "deg"}[key]
+    return f"{number(value)} {unit} at {corner}"
+
+
 def result_cells(context, name):
     result = context["runs"]["logta"]["results"].get(name)
-    model = "not built" if "model" in context["pending"] else "not run"
+    model = model_cell(context, name)
     if result is None:
         return ["not run", "not run", model, "not run"]
     state = result["state"] + (" (stretch)" if result["stretch"] else "")
@@ -631,6 +681,10 @@ def section_results(context):
                   table(["row", "limit", "schematic", "extracted core", "model", "state"], rows), ""]
     if "model" in context["pending"]:
         lines += ["The model column reads not built because the model is not built yet (part `model` in section 5.4).", ""]
+    elif context["model"]:
+        lines += ["The model column gives the Verilog-A model's own figure, fitted at each corner from that corner's "
+                  "block simulations, at the points of the model bench (0.72, 0.76, 0.80, 0.86 and 0.92 V). Rows "
+                  "that the model does not compute read not modelled.", ""]
     if context.get("ac_done"):
         lines += ["Figure 2 shows the open-loop sweeps behind the gain, ugf and phase_margin rows. The shaded band "
                   "is the window between Vref- and Vref+, and the dashed lines are the limits.", "",
@@ -858,6 +912,7 @@ def generate(run_folder, signoff_folder, out_path, figure_folder):
                "figure_link": link_prefix(out_path, figure_folder)}
     corners = [corner["name"] for corner in logta_config["corners"]]
     context["limits"] = {row["name"]: row.get("min", row.get("max")) for row in logta_config["rows"]}
+    context["model"] = model_tables(context["spec_folder"], corners)
 
     # bench outputs
     sweeps = ac_sweeps(context["spec_folder"], corners)

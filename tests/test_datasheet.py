@@ -115,6 +115,55 @@ def table_line(text, first):
 
 
 # ============================================================================
+# Model column
+# ============================================================================
+MODEL_TABLE = """#    icm  lp      cores         gain dB         ugf MHz        pm deg  ugf err
+#                         trans   model   trans   model  trans  model        %
+#  0.720   1      pcore   75.74   75.88   23.86   24.04   74.8   76.8    +0.76
+#  0.920   1      ncore   64.15   64.25   23.50   23.29   86.5   87.3    -0.88
+#  0.800   0  both full   69.12   69.08   43.52   44.33   73.0   74.9    +1.86
+ugf_error_pct = 0.76
+"""
+
+
+class ModelColumn(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp(prefix="datasheet_model_")
+        self.run_folder = os.path.join(self.folder, "run")
+        make_run(self.run_folder)
+        self.signoff = os.path.join(self.folder, "signoff")
+        shutil.copytree(SIGNOFF, self.signoff)
+        with open(os.path.join(self.signoff, "pending")) as handle:
+            kept = [line for line in handle if not line.startswith(("model ", "logta:spec:model_ugf"))]
+        with open(os.path.join(self.signoff, "pending"), "w") as handle:
+            handle.writelines(kept)
+        self.table = os.path.join(self.run_folder, "logta", "spec", "model", "tt", "command.log")
+        os.makedirs(os.path.dirname(self.table))
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def generate(self, table):
+        with open(self.table, "w") as handle:
+            handle.write(table)
+        out = os.path.join(self.folder, "doc", "datasheet.md")
+        result = subprocess.run([sys.executable, SCRIPT, self.run_folder, "--signoff", self.signoff, "--out", out],
+                                capture_output=True, text=True)
+        text = open(out).read() if os.path.isfile(out) else ""
+        return result, text
+
+    def test_worst_model_figures(self):
+        result, text = self.generate(MODEL_TABLE)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("| `gain` | >= 55 dB | not run | 62.22 dB at ff_hot, LP high | 64.25 dB at tt | met |", text)
+        self.assertIn("| `settling` | <= 400 ns | not run | 427 ns at ss_hot | not modelled | missed |", text)
+
+    def test_garbled_model_line_fails(self):
+        result, _ = self.generate(MODEL_TABLE.replace("64.25", "6x.25"))
+        self.assertNotEqual(result.returncode, 0)
+
+
+# ============================================================================
 # Known content
 # ============================================================================
 class KnownRun(unittest.TestCase):
