@@ -77,11 +77,18 @@ model:
 model-records:
 	$(PYTHON) model/records.py
 
-# Datasheet from a sign-off run (SIGNOFF_RUN names another run folder)
-SIGNOFF_RUN ?= build/signoff
+# Datasheet from a sign-off run (SIGNOFF_RUN names another run folder,
+# RUN_COMMIT the commit that it was made at, SCHEMATIC_RUN a schematic-only
+# run of the benches and SCHEMATIC_COMMIT its commit)
+SIGNOFF_RUN      ?= build/signoff
+RUN_COMMIT       ?=
+SCHEMATIC_RUN    ?=
+SCHEMATIC_COMMIT ?=
 .PHONY: datasheet
 datasheet:
-	$(PYTHON) scripts/datasheet.py $(SIGNOFF_RUN)
+	$(PYTHON) scripts/datasheet.py $(SIGNOFF_RUN) $(if $(RUN_COMMIT),--commit $(RUN_COMMIT)) \
+	  $(if $(SCHEMATIC_RUN),--schematic $(SCHEMATIC_RUN)) \
+	  $(if $(SCHEMATIC_COMMIT),--schematic-commit $(SCHEMATIC_COMMIT))
 
 # Vds - Vdsat of the core devices at the binding cases
 margins:

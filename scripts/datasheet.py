@@ -242,10 +242,29 @@ def load_run(folder, name, config):
     return run
 
 
+def load_schematic(folder, config):
+    """Worst figure of each row, at that row's own corners, in a schematic-only run of the benches."""
+    read_table(folder)
+    values = read_values(folder)
+    corners = [corner["name"] for corner in config["corners"]]
+    results = {}
+    for row in config["rows"]:
+        judged = row.get("corners") or corners
+        here = [value for value in values.get(row["name"], []) if corner_of(value["where"]) in judged]
+        if not here:
+            continue
+        worst = worst_of(row, [value["value"] for value in here])
+        where = next(value["where"] for value in here if value["value"] == worst)
+        results[row["name"]] = {"worst": number(worst), "where": where, "unit": here[0]["unit"]}
+    return results
+
+
 # ============================================================================
 # Provenance
 # ============================================================================
-def run_commit(reports):
+def run_commit(reports, given=None):
+    if given:
+        return given, f"made at commit {given}, as the command that generated this file gives it"
     for report in reports:
         if report.get("commit"):
             commit = str(report["commit"])
@@ -659,7 +678,11 @@ def result_cells(context, name):
     unit = f" {result['unit']}" if result["unit"] else ""
     figure = f"{result['worst']}{unit} at {where_text(result['where'])}"
     if result["netlist"] == "extracted":
-        return ["not run", figure, model, state]
+        schematic = context["schematic"].get(name)
+        if schematic is None:
+            return ["not run", figure, model, state]
+        unit = f" {schematic['unit']}" if schematic["unit"] else ""
+        return [f"{schematic['worst']}{unit} at {where_text(schematic['where'])}", figure, model, state]
     return [figure, "not run", model, state]
 
 
@@ -679,6 +702,10 @@ def section_results(context):
                 for row in config["rows"] if row["origin"] == origin]
         lines += [f"### {title}", "", sentence, "",
                   table(["row", "limit", "schematic", "extracted core", "model", "state"], rows), ""]
+    if context["schematic_source"]:
+        lines += [f"Where a row ran on the extracted core, its schematic figure comes from a run of the same benches "
+                  f"with every block on the schematic ({context['schematic_source']}). Rows judged with mismatch "
+                  f"samples alone have no schematic figure.", ""]
     if "model" in context["pending"]:
         lines += ["The model column reads not built because the model is not built yet (part `model` in section 5.4).", ""]
     elif context["model"]:
@@ -897,13 +924,14 @@ def label_of(folder):
     return os.path.relpath(full, ROOT) if full.startswith(ROOT + os.sep) else full
 
 
-def generate(run_folder, signoff_folder, out_path, figure_folder):
+def generate(run_folder, signoff_folder, out_path, figure_folder, given_commit=None, schematic_folder=None,
+             schematic_commit=None):
     logta_config = load_config(os.path.join(signoff_folder, "logta.toml"))
     core_config = load_config(os.path.join(signoff_folder, "core.toml"))
     pending = read_pending(os.path.join(signoff_folder, "pending"))
     runs = {"logta": load_run(run_folder, "logta", logta_config), "core": load_run(run_folder, "core", core_config)}
     reports = [runs[name]["report"] for name in CONFIGURATIONS]
-    commit, commit_source = run_commit(reports)
+    commit, commit_source = run_commit(reports, given_commit)
     context = {"runs": runs, "logta_config": logta_config, "core_config": core_config, "pending": pending,
                "commit": commit, "commit_source": commit_source, "run_label": label_of(run_folder),
                "inputs": changed_inputs(reports), "spec_folder": os.path.join(run_folder, "logta", "spec"),
@@ -913,6 +941,10 @@ def generate(run_folder, signoff_folder, out_path, figure_folder):
     corners = [corner["name"] for corner in logta_config["corners"]]
     context["limits"] = {row["name"]: row.get("min", row.get("max")) for row in logta_config["rows"]}
     context["model"] = model_tables(context["spec_folder"], corners)
+    context["schematic"] = load_schematic(schematic_folder, logta_config) if schematic_folder else {}
+    context["schematic_source"] = (f"`signoff sim signoff/logta.toml` with `--schematic` and no samples, at every "
+                                   f"corner, in `{label_of(schematic_folder)}`, commit "
+                                   f"{schematic_commit or commit}") if schematic_folder else None
 
     # bench outputs
     sweeps = ac_sweeps(context["spec_folder"], corners)
@@ -991,10 +1023,14 @@ def main(argv=None):
                         help="folder of the configurations and the pending list (default signoff)")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "datasheet.md"))
     parser.add_argument("--figures", help="folder of the plots (default: that of --out)")
+    parser.add_argument("--commit", help="commit of the run, where its reports record none")
+    parser.add_argument("--schematic", help="folder of a schematic-only run of the benches (signoff sim --schematic)")
+    parser.add_argument("--schematic-commit", help="commit of that run (default: that of the sign-off run)")
     args = parser.parse_args(argv)
     figures = args.figures or os.path.dirname(os.path.abspath(args.out))
     try:
-        written = generate(args.run, args.signoff, args.out, figures)
+        written = generate(args.run, args.signoff, args.out, figures, args.commit, args.schematic,
+                           args.schematic_commit)
     except (DatasheetError, MeasureError, OSError) as error:
         print(f"datasheet.py: {error}", file=sys.stderr)
         return 1

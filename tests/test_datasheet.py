@@ -158,8 +158,56 @@ class ModelColumn(unittest.TestCase):
         self.assertIn("| `gain` | >= 55 dB | not run | 62.22 dB at ff_hot, LP high | 64.25 dB at tt | met |", text)
         self.assertIn("| `settling` | <= 400 ns | not run | 427 ns at ss_hot | not modelled | missed |", text)
 
+    def test_given_commit(self):
+        with open(self.table, "w") as handle:
+            handle.write(MODEL_TABLE)
+        out = os.path.join(self.folder, "doc", "datasheet.md")
+        result = subprocess.run([sys.executable, SCRIPT, self.run_folder, "--signoff", self.signoff, "--out", out,
+                                 "--commit", "1234abc"], capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        with open(out) as handle:
+            text = handle.read()
+        self.assertIn("made at commit 1234abc, as the command that generated this file gives it", text)
+        self.assertIn("commit 1234abc.", text)
+
     def test_garbled_model_line_fails(self):
         result, _ = self.generate(MODEL_TABLE.replace("64.25", "6x.25"))
+        self.assertNotEqual(result.returncode, 0)
+
+
+class SchematicColumn(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp(prefix="datasheet_schematic_")
+        self.run_folder = os.path.join(self.folder, "run")
+        make_run(self.run_folder)
+        self.schematic = os.path.join(self.folder, "schematic")
+        shutil.copytree(os.path.join(RUN, "logta", "spec"), os.path.join(self.schematic, "spec"))
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def generate(self):
+        out = os.path.join(self.folder, "doc", "datasheet.md")
+        result = subprocess.run([sys.executable, SCRIPT, self.run_folder, "--signoff", SIGNOFF, "--out", out,
+                                 "--schematic", self.schematic, "--schematic-commit", "5678def"],
+                                capture_output=True, text=True)
+        text = open(out).read() if os.path.isfile(out) else ""
+        return result, text
+
+    def test_schematic_figures(self):
+        result, text = self.generate()
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("| `gain` | >= 55 dB | 62.22 dB at ff_hot, LP high | 62.22 dB at ff_hot, LP high | not built | met |",
+                      text)
+        self.assertIn("commit 5678def", text)
+
+    def test_garbled_schematic_values_fail(self):
+        path = os.path.join(self.schematic, "spec", "values.csv")
+        with open(path) as handle:
+            table = handle.read()
+        with open(path, "w") as handle:
+            handle.write(table.replace("62.22", "62.x2", 1))
+        result, _ = self.generate()
         self.assertNotEqual(result.returncode, 0)
 
 
