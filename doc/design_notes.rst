@@ -482,6 +482,17 @@ corner that gave it, from ``signoff sim signoff/logta.toml BENCH``.
    amplifier's UGF (more core current, within the power limit) or a smaller
    differential step at the hand-overs are the ways left.
 
+   A rerun of the step bench at ss_hot on the extracted core of commit
+   4768ddb, saving the select lines, shows where the falling edge's time
+   goes. The input common mode crosses Vref+ about 57 ns after the edge and
+   Vref- about 110 ns after it, but p_sel rises only at 195 ns and n_sel
+   falls at 269 ns, so the detector and its deglitch filter take 140 to
+   160 ns against the 90 ns of the settling budget. The last hand-over then
+   moves the output common mode by 10 to 20 mV, and the differential output
+   needs another 157 ns to come within 0.5 %. On the rising edge n_sel rises
+   at 141 ns and p_sel falls at 190 ns. A detector that decides within its
+   budget at ss_hot would bring the last hand-over forward by about 70 ns.
+
 4.22 Function checks with mismatch
    With eight mismatch samples at tt, ss_cold and ff_hot the function bench
    still counts errors of three kinds, while every corner without mismatch

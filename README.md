@@ -249,9 +249,10 @@ While rows or parts stay in `signoff/pending` the verdict is at best
 SIGNOFF OPEN. CI (`.ci/run`) installs what it uses, runs `make test` and
 `make layout`, runs `signoff run` on every configuration in `signoff/`, the
 two side by side, and prints `signoff/pending`. On a clean clone with an
-empty HOME it took 27 min 0 s on 8 cores at commit e12d272 (SIGNOFF PASS
-for `core`, SIGNOFF OPEN for `logta` with exactly the rows of
-`signoff/pending` open, and every planted fault caught).
+empty HOME it took 27 min 0 s on 8 cores at commit e12d272 and 24 min 34 s
+at commit 4768ddb (SIGNOFF PASS for `core`, SIGNOFF OPEN for `logta` with
+exactly the rows of `signoff/pending` open, and every planted fault
+caught).
 
 Planted faults (`tests/faults/`) are applied to a copy by the fault check,
 and each must turn a passing item into a failing one, as the table shows.
