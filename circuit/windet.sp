@@ -9,15 +9,16 @@
 * output common-mode step through the feedback network), and a raw
 * comparator can follow the kick back. A starved inverter ramps a small MIM
 * capacitor and a Schmitt trigger restores the edge, so a decision passes
-* only after it has held for about 50 ns. The PMOS core's input charge
-* dummies keep its whole-core turn-on kick shorter than that, and a longer
-* filter delays every hand-over of the step bench by the same time.
+* only after it has held for about 30 ns at tt, and nearly twice that at
+* ss_hot. The PMOS core's input charge dummies keep its whole-core turn-on
+* kick shorter than that, and a longer filter delays every hand-over of the
+* step bench by the same time.
 .subckt deglitch vdd vss in pbias nbias out
 XMsrcp      src_p    pbias    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 0.56 uA, half a cb_tail finger
 XMswp       ramp     in       src_p    vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; switch only
 XMswn       ramp     in       src_n    vss      sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; switch only
 XMsrcn      src_n    nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 0.56 uA, equal to the pull-up
-XCramp      ramp     vss      sky130_fd_pr__cap_mim_m3_1  w=4  l=4                                             ; 33 fF, 50 ns to mid-rail
+XCramp      ramp     vss      sky130_fd_pr__cap_mim_m3_1  w=3  l=3                                             ; 19 fF, 30 ns to mid-rail at tt
 
 * schmitt trigger
 XMschp1     sch_p    ramp     vdd      vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; logic
