@@ -492,6 +492,17 @@ corner that gave it, from ``signoff sim signoff/logta.toml BENCH``.
    needs another 157 ns to come within 0.5 %. On the rising edge n_sel rises
    at 141 ns and p_sel falls at 190 ns. A detector that decides within its
    budget at ss_hot would bring the last hand-over forward by about 70 ns.
+   With the internal nodes saved, the falling edge at ss_hot splits into
+   42 to 60 ns in the comparator, 69 ns for the deglitch ramp to reach
+   mid-rail and 29 ns more to the Schmitt trigger's trip and the buffers.
+
+   4. Deglitch capacitor from 33 to 19 fF (MIM 4 by 4 to 3 by 3 um), about
+      30 ns at tt: settling 389.7 ns at ss_hot, 365.1 ns at ss_cold,
+      316.3 ns at tt and 287.1 ns at ff_hot, with the function bench still
+      free of errors at the four corners and ``handover_cm`` at 24.1 mV
+      worst (ff_hot) (``signoff sim signoff/logta.toml step`` and
+      ``function``, extracted, commit 510eb1c). Kept,
+      and the row is met.
 
 4.22 Function checks with mismatch
    With eight mismatch samples at tt, ss_cold and ff_hot the function bench
@@ -528,9 +539,12 @@ corner that gave it, from ``signoff sim signoff/logta.toml BENCH``.
       0 to 24 at ff_hot (5 of 8 fail), 16 of 24 runs in all, extracted (``signoff sim
       signoff/logta.toml function --samples 8``, commit 62f0569).
 
-   The row stays open. The hand-overs that undo themselves go with
-   ``handover_cm``, and the checkpoints after a hand-over with the loops'
-   target difference.
+   With the deglitch capacitor at 19 fF (note 4.21, attempt 4) 14 of the
+   24 runs fail: 0 to 24 errors at tt (6 of 8), 0 to 12 at ss_cold (3)
+   and 0 to 25 at ff_hot (5) (``signoff sim signoff/logta.toml function
+   --samples 8``, extracted, commit 510eb1c). The row stays open. The
+   hand-overs that undo themselves go with ``handover_cm``, and the
+   checkpoints after a hand-over with the loops' target difference.
 
 5 Layout
 --------
