@@ -189,14 +189,14 @@ the row that covers each. Results name the run that gave them.
        core device's Vds - Vdsat at the binding cases.
      - rows ``gain``, ``window_end_gain``, ``gain_fast_low_supply``,
        ``function``.
-     - Gain 62.2 dB worst, at ff_hot, LP high, and 61.5 dB at ff, 85 C and 1.71 V (``signoff run signoff/logta.toml``, extracted core, commit e12d272); 62.2 dB on the drawn core alone (``signoff run signoff/core.toml``, same commit). Margins in ``doc/margins.rst`` (commit e0dd9c1). Met.
+     - Gain 62.2 dB worst, at ff_hot, LP high, and 61.5 dB at ff, 85 C and 1.71 V (``signoff run signoff/logta.toml``, extracted core, commit b4bf8cb); 62.2 dB on the drawn core alone (``signoff run signoff/core.toml``, same commit). Margins in ``doc/margins.rst`` (commit e0dd9c1). Met.
    * - F2
      - LP-high UGF 21.9 / 27.9 / 34.8 MHz across the range, max over min
        1.63 at tt and 2.34 at ff_hot.
      - medium
      - Full PMOS-core gm matched to the NMOS core's at every corner.
      - row ``ugf_flatness`` (at most 1.2).
-     - 1.027 to 1.16, worst at ss_cold (``signoff run signoff/logta.toml``, extracted core, commit e12d272). Met.
+     - 1.027 to 1.16, worst at ss_cold (``signoff run signoff/logta.toml``, extracted core, commit b4bf8cb). Met.
    * - F3
      - With mismatch the two CMFB loops hold the output common mode at
        0.812 and 0.873 V; 14 to 15 mV low at ss_cold without mismatch.
@@ -207,7 +207,7 @@ the row that covers each. Results name the run that gave them.
      - bench ``targets``: rows ``cmfb_target_error``,
        ``cmfb_target_mismatch``, ``cmfb_target_mismatch_full``;
        ``function_mismatch`` at tt, ss_cold and ff_hot.
-     - Every loop's target within -2.3 and +4.7 mV at the four corners, three-sigma difference 18.4 mV (a segments) and 14.7 mV (full cores) over 30 samples (``signoff run signoff/logta.toml``, extracted core, commit e12d272), after the layout's fingers were matched to the netlists and the bias mirrors split into single-finger instances (design notes 4.19 and 4.20). ``function_mismatch`` still fails in 16 of 24 runs (up to 24 errors at ff_hot, same run), from hand-overs that undo themselves, selection checkpoints 11 mV from a threshold and gain checkpoints while the output common mode settles after a hand-over (design note 4.22). Partly met.
+     - Every loop's target within -2.3 and +4.7 mV at the four corners, three-sigma difference 18.4 mV (a segments) and 14.7 mV (full cores) over 30 samples (``signoff run signoff/logta.toml``, extracted core, commit b4bf8cb), after the layout's fingers were matched to the netlists and the bias mirrors split into single-finger instances (design notes 4.19 and 4.20). ``function_mismatch`` still fails in 14 of 24 runs (up to 25 errors at ff_hot, ``signoff run signoff/logta.toml``, commit b4bf8cb), from hand-overs that undo themselves, selection checkpoints 11 mV from a threshold and gain checkpoints while the output common mode settles after a hand-over (design note 4.22). Partly met.
    * - F4
      - The NMOS core's turn-on kicks the output common mode by 31 mV at
        ff_hot with LP low, and n_sel toggles three times.
@@ -215,7 +215,7 @@ the row that covers each. Results name the run that gave them.
      - Switch lines skewed so each segment sinks before it sources
        (design note 4.5).
      - rows ``handover_cm`` and ``function``.
-     - ``function`` has no error at any corner, and ``handover_cm`` is 23.1 mV worst, at ss_hot (``signoff run signoff/logta.toml``, extracted core, commit e12d272), against 55.5 mV at commit e0dd9c1 (design note 4.18). Open: the PMOS core's whole-core turn-on and the NMOS core's turn-off with LP high.
+     - ``function`` has no error at any corner, and ``handover_cm`` is 24.1 mV worst, at ff_hot (``signoff run signoff/logta.toml``, extracted core, commit b4bf8cb), against 55.5 mV at commit e0dd9c1 (design note 4.18). Open: the PMOS core's whole-core turn-on and the NMOS core's turn-off with LP high.
    * - F5
      - Hysteresis from a unit switched by the output; offset sigma 4.2 mV;
        trip-band centres move +7 mV from tt to ff_hot.
@@ -224,7 +224,7 @@ the row that covers each. Results name the run that gave them.
        from the same split devices as the signal side, 0.8 um pair.
      - rows ``hysteresis``, ``trip_guard`` and ``trip_edges`` (30 samples)
        at every corner.
-     - Hysteresis 10.45 (ff_hot) to 11.98 mV; with 30 samples at each of the four corners every trip point lies within 13.5 mV of its reference (worst at ss_cold) and no extra edge appears (``signoff run signoff/logta.toml``, commit e12d272). Offset sigma 3.2 to 3.4 mV against 3 mV (``signoff sim signoff/logta.toml trip --samples 30``, commit e0dd9c1). Met, but the offset target.
+     - Hysteresis 10.33 (ff_hot) to 11.77 mV; with 30 samples at each of the four corners every trip point lies within 13.5 mV of its reference (worst at ss_cold) and no extra edge appears (``signoff run signoff/logta.toml``, commit b4bf8cb). Offset sigma 3.2 to 3.4 mV against 3 mV (``signoff sim signoff/logta.toml trip --samples 30``, commit e0dd9c1). Met, but the offset target.
    * - F6
      - Every small-signal operating point came from the transient
        fallback; 39.6 and 85.0 uA against 61.4 uA, a select node at 3.0 V.
@@ -233,7 +233,7 @@ the row that covers each. Results name the run that gave them.
        (``bench/states.sp``), a 1 TOhm shunt on every node, states decided
        clear of the trip bands (design note 4.1).
      - every small-signal bench; signoff notes any fallback.
-     - Every operating point of ac, acends, cmloop, speed, power, targets, match, noise, offset and model converges as a DC solution (``signoff run signoff/logta.toml``, extracted core, commit e12d272). The step bench's loop-gain points still fall back to the transient, which signoff notes. Partly met.
+     - Every operating point of ac, acends, cmloop, speed, power, targets, match, noise, offset and model converges as a DC solution (``signoff run signoff/logta.toml``, extracted core, commit b4bf8cb). The step bench's loop-gain points still fall back to the transient, which signoff notes. Partly met.
    * - F7
      - The step bench's own loop gain is 29.5 to 33.6 dB, so the
        closed-loop gain error is 2.5 to 5 %.
@@ -241,7 +241,7 @@ the row that covers each. Results name the run that gave them.
      - No row of the specification; reported as a figure of the
        datasheet.
      - ``step`` loop-gain runs.
-     - Loop phase margin 68.5 to 80.4 deg and loop gain 31.5 to 35.6 dB (``signoff run signoff/logta.toml``, extracted core, commit e12d272).
+     - Loop phase margin 68.5 to 80.4 deg and loop gain 31.5 to 35.6 dB (``signoff run signoff/logta.toml``, extracted core, commit b4bf8cb).
 
 5 Review of the revised budgets
 -------------------------------
@@ -273,7 +273,7 @@ the findings and what covers them.
      - medium
      - Short cascodes (L 0.5 um) with the boost for output resistance.
      - row ``phase_margin``.
-     - Phase margin 71.7 deg worst, ss_hot, LP low (``signoff run signoff/logta.toml``, extracted core, commit e12d272). Met.
+     - Phase margin 71.7 deg worst, ss_hot, LP low (``signoff run signoff/logta.toml``, extracted core, commit b4bf8cb). Met.
    * - B3
      - The loop-target rule was written for full cores; a-segment loops
        scatter more, and the PMOS tail's Vds moves its target by 8 mV.
@@ -294,7 +294,7 @@ the findings and what covers them.
      - medium
      - Worst-corner LP-high UGF of 18 MHz or more.
      - rows ``ugf`` and ``settling``.
-     - LP-high UGF 19.4 MHz worst (ss_hot) and settling 471.9 ns at ss_hot (``signoff run signoff/logta.toml``, extracted core, commit 86f2be0), against 24.1 MHz and 290.6 ns at commit e0dd9c1: the larger CMFB loops and the longer deglitch cost the settling budget (design note 4.21). With the deglitch back at 50 ns, 427.0 ns at ss_hot and 402.4 ns at ss_cold (``signoff run signoff/logta.toml``, extracted core, commit e12d272). Open.
+     - LP-high UGF 19.4 MHz worst (ss_hot) and settling 471.9 ns at ss_hot (``signoff run signoff/logta.toml``, extracted core, commit 86f2be0), against 24.1 MHz and 290.6 ns at commit e0dd9c1: the larger CMFB loops and the longer deglitch cost the settling budget (design note 4.21). With the deglitch back at 50 ns, 427.0 ns at ss_hot and 402.4 ns at ss_cold (``signoff run signoff/logta.toml``, extracted core, commit e12d272). With the deglitch capacitor at 19 fF, 389.7 ns at ss_hot (``signoff run signoff/logta.toml``, extracted core, commit b4bf8cb, design note 4.21). Met.
 
 6 Review of the regulated cascodes
 ----------------------------------

@@ -63,13 +63,13 @@ below gives the top-level ports in the order of the `logta` subcircuit.
 ## 2 Results
 
 The extracted figures come from one sign-off run, `signoff run
-signoff/logta.toml` in the clean-clone CI at commit e12d272, with the four
+signoff/logta.toml` in the clean-clone CI at commit b4bf8cb, with the four
 core cells extracted from their layouts (capacitance only) and the bias,
 detector and select blocks on the schematic. The schematic figures come
 from `signoff sim signoff/logta.toml` with `--schematic --samples 0` on
-every bench at the four corners, at commit dfc4562, whose benches and
-circuits are those of e12d272. The model figures are the fitted Verilog-A
-model's own, from the model bench of the sign-off run. Each row gives its
+every bench at the four corners, at the same commit. The model figures
+are the fitted Verilog-A model's own, from the model bench of the sign-off
+run. Each row gives its
 worst figure over the corners of the limits (tt 1.80 V 27 C, ss_cold
 1.71 V -40 C, ss_hot 1.71 V 85 C, ff_hot 1.89 V 85 C) and where it falls.
 
@@ -80,7 +80,7 @@ worst figure over the corners of the limits (tt 1.80 V 27 C, ss_cold
 | speed_ratio, 0.80 V | >= 1.3 | 1.77, ss_hot | 1.84, ss_hot | | met |
 | phase_margin, both modes | >= 60 deg | 74.6 deg, ss_hot, LP low | 71.7 deg, ss_hot, LP low | 73.7 deg, ss_hot | met |
 | cm_phase_margin, three regions, both modes | >= 55 deg | 67.5 deg, ff_hot, LP low | 60.5 deg, ff_hot, LP low | | met |
-| settling, each edge | <= 400 ns | 296.1 ns, ss_hot | 427.0 ns, ss_hot | | missed |
+| settling, each edge | <= 400 ns | 271.2 ns, ss_hot | 389.7 ns, ss_hot | | met |
 | function_typical | 0 errors | 0, tt | 0, tt | | met |
 | function | 0 errors | 0, every corner | 0, every corner | | met |
 | power, LP high, 0.80 V | <= 0.36 mW | 0.252 mW, tt | 0.252 mW, tt | | met |
@@ -101,11 +101,11 @@ configuration. They are judged the same way.
 | window_end_phase_margin | >= 60 deg | 74.6 deg, ss_hot | 71.7 deg, ss_hot | met |
 | gain_fast_low_supply, ff, 85 C, 1.71 V | >= 55 dB | 60.3 dB | 61.5 dB | met |
 | feedback_phase_margin, step bench loop | >= 60 deg | 72.3 deg, ff_hot | 68.5 deg, ff_hot | met |
-| handover_cm | <= 10 mV | 14.8 mV, ss_cold | 23.1 mV, ss_hot | missed |
-| hysteresis, each comparator | 10 to 16 mV | 10.45 to 11.98 mV | (no drawn cell) | met |
+| handover_cm | <= 10 mV | 16.3 mV, ff_hot | 24.1 mV, ff_hot | missed |
+| hysteresis, each comparator | 10 to 16 mV | 10.33 to 11.77 mV | (no drawn cell) | met |
 | trip_guard, 30 samples | <= 17 mV | 13.5 mV, ss_cold | (no drawn cell) | met |
 | trip_edges, 30 samples | 0 | 0, every corner | (no drawn cell) | met |
-| function_mismatch, 8 samples | 0 errors | not run | 24, ff_hot | missed |
+| function_mismatch, 8 samples | 0 errors | not run | 25, ff_hot, 14 of 24 runs | missed |
 | cmfb_target_error | -5 to 5 mV | 5.60 mV, ss_hot | 4.65 mV, ff_hot | met (extracted) |
 | cmfb_target_mismatch, 30 samples, 3 sigma | -20 to 20 mV | not run | -18.4 mV, tt | met |
 | cmfb_target_mismatch_full, 30 samples, 3 sigma | -20 to 20 mV | not run | -14.7 mV, tt | met |
@@ -140,7 +140,7 @@ mirrors and the diodes they copy matched the same way, every device in
 fingers of its netlist's width, body taps inside each row, and one metal-2
 track per net over each row with a metal-3 trunk per net. Every port is
 labelled on metal 3 in the cell's top. `signoff run signoff/core.toml` at
-commit e12d272 gave the results below, with zero DRC errors in both decks,
+commit b4bf8cb gave the results below, with zero DRC errors in both decks,
 an LVS match for every cell and the planted n-well fault caught by DRC.
 
 | cell | size (um) | area (um2) |
@@ -249,10 +249,9 @@ While rows or parts stay in `signoff/pending` the verdict is at best
 SIGNOFF OPEN. CI (`.ci/run`) installs what it uses, runs `make test` and
 `make layout`, runs `signoff run` on every configuration in `signoff/`, the
 two side by side, and prints `signoff/pending`. On a clean clone with an
-empty HOME it took 27 min 0 s on 8 cores at commit e12d272 and 24 min 34 s
-at commit 4768ddb (SIGNOFF PASS for `core`, SIGNOFF OPEN for `logta` with
-exactly the rows of `signoff/pending` open, and every planted fault
-caught).
+empty HOME it took 23 min 9 s on 8 cores at commit b4bf8cb (SIGNOFF PASS
+for `core`, SIGNOFF OPEN for `logta` with exactly the rows of
+`signoff/pending` open, and every planted fault caught).
 
 Planted faults (`tests/faults/`) are applied to a copy by the fault check,
 and each must turn a passing item into a failing one, as the table shows.
