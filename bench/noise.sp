@@ -13,16 +13,20 @@ Logta noise bench
 .include bench/open_loop.sp
 
 .control
-op
+noise v(outp,outn) vac dec 20 1k 10meg
+
+* The integrated noise is the plot that the analysis leaves current. The
+* spectral densities come before it, and before them the analysis's own
+* operating point, which keepopinfo (bench/states.sp) keeps.
+let noise_uvrms = inoise_total*1e6
+echo "noise_uvrms = $&noise_uvrms"
+
+* state at that operating point
+setplot previous
+setplot previous
 let nlev = v(n_sel)/v(vdd)
 let plev = v(p_sel)/v(vdd)
 echo "$&nlev $&plev" >> states.txt
 print v(n_sel) v(p_sel)
-noise v(outp,outn) vac dec 20 1k 10meg
-
-* The integrated noise is the plot that the analysis leaves current, and
-* keepopinfo (bench/states.sp) adds an operating-point plot before it.
-let noise_uvrms = inoise_total*1e6
-echo "noise_uvrms = $&noise_uvrms"
 .endc
 .end

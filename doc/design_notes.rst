@@ -202,6 +202,12 @@ its cause and the fix that stands in the sources. Figures are at tt (1.80 V,
    at 9 mV/us outside (275 us instead of 415 us, the same trip points at
    tt). A maximum time step of 40 ns in the function bench saved 13 % of
    its time but moved ``handover_cm`` by up to 7 mV, so it stays at 20 ns.
+   With keepopinfo the noise analysis also keeps its operating point as a
+   plot, and the noise bench, which selected its integrated noise by the
+   plot name noise2, failed in the sign-off run at commit c87c5fc. It now
+   reads the plot that the analysis leaves current, runs no op before the
+   noise analysis, and takes the state from the analysis's own operating
+   point (56.6 uVrms at tt as before, 20 s instead of about 35 s).
 
 3.9 Logic bench stalled by the trapezoidal rule
    The co-simulation bench of the control logic ran in 4 s against an
