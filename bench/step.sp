@@ -37,6 +37,11 @@ Bsrcn   src_n  0      v = v(scm) - 0.5*v(sd)
 
 .include bench/states.sp
 
+* Every operating point of this closed loop fails gmin and source stepping
+* and lands on ngspice's transient operating point, so both are skipped,
+* which saves about 40 s a point at ss_hot.
+.option gminsteps=0 srcsteps=0
+
 .control
 set wr_singlescale
 set wr_vecnames
