@@ -44,10 +44,14 @@ sweep:
 step:
 	$(RUN) step
 
-# Drawn core: GDS under build/layout, pictures under doc
+# Drawn core: GDS under build/layout; the committed pictures under doc are
+# written only by make pictures
 CORE_CELLS := ncore pcore ncmfb pcmfb
-.PHONY: layout pex
+.PHONY: layout pictures pex
 layout:
+	$(PYTHON) layout/core.py --png '' $(CORE_CELLS)
+
+pictures:
 	$(PYTHON) layout/core.py $(CORE_CELLS)
 
 pex: layout
