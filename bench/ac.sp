@@ -15,8 +15,9 @@ Logta ac bench
 .control
 set wr_singlescale
 set wr_vecnames
-save outp outn n_sel p_sel lp vdd
+save outp outn n_sel p_sel lp vdd xdut.n_en xdut.n_full xdut.p_en xdut.p_full
 echo "" > points.txt
+echo "" > lines.txt
 let count = 0
 let up_n = vector(12)*0
 let up_p = vector(12)*0
@@ -81,6 +82,11 @@ foreach level 0.72 0.74 0.76 0.78 0.80 0.82 0.84 0.86 0.88 0.90 0.92 0.92 0.90 0
     let nlev = v(n_sel)/v(vdd)
     let plev = v(p_sel)/v(vdd)
     echo "$&nlev $&plev" >> states.txt
+    let n_en = v(xdut.n_en)/v(vdd)
+    let n_full = v(xdut.n_full)/v(vdd)
+    let p_en = v(xdut.p_en)/v(vdd)
+    let p_full = v(xdut.p_full)/v(vdd)
+    echo "{$file}.dat $&n_en $&n_full $&p_en $&p_full" >> lines.txt
     let high_n = floor(nlev + 0.5)
     let high_p = floor(plev + 0.5)
     if count < 12

@@ -20,8 +20,9 @@ Logta acends bench
 .control
 set wr_singlescale
 set wr_vecnames
-save outp outn n_sel p_sel lp vdd
+save outp outn n_sel p_sel lp vdd xdut.n_en xdut.n_full xdut.p_en xdut.p_full
 echo "" > points.txt
+echo "" > lines.txt
 
 * NMOS core at its low end
 alterparam icm = 0.75
@@ -36,6 +37,11 @@ setplot previous
 let nlev = v(n_sel)/v(vdd)
 let plev = v(p_sel)/v(vdd)
 echo "$&nlev $&plev" >> states.txt
+let n_en = v(xdut.n_en)/v(vdd)
+let n_full = v(xdut.n_full)/v(vdd)
+let p_en = v(xdut.p_en)/v(vdd)
+let p_full = v(xdut.p_full)/v(vdd)
+echo "acend_low.dat $&n_en $&n_full $&p_en $&p_full" >> lines.txt
 print v(n_sel) v(p_sel)
 let window = floor(v(n_sel)/v(vdd) + 0.5)*floor(v(p_sel)/v(vdd) + 0.5)
 set inside = "$&window"
@@ -60,6 +66,11 @@ setplot previous
 let nlev = v(n_sel)/v(vdd)
 let plev = v(p_sel)/v(vdd)
 echo "$&nlev $&plev" >> states.txt
+let n_en = v(xdut.n_en)/v(vdd)
+let n_full = v(xdut.n_full)/v(vdd)
+let p_en = v(xdut.p_en)/v(vdd)
+let p_full = v(xdut.p_full)/v(vdd)
+echo "acend_high.dat $&n_en $&n_full $&p_en $&p_full" >> lines.txt
 print v(n_sel) v(p_sel)
 let window = floor(v(n_sel)/v(vdd) + 0.5)*floor(v(p_sel)/v(vdd) + 0.5)
 set inside = "$&window"

@@ -3,22 +3,28 @@
 * ----------------------------------------------------------------------------
 
 * ============================================================================
-* deglitch filter
+* deglitch filter and hold-off
 * ============================================================================
 * A hand-over kicks the input common mode (pair channel charge, and the
 * output common-mode step through the feedback network), and a raw
 * comparator can follow the kick back. A starved inverter ramps a small MIM
 * capacitor and a Schmitt trigger restores the edge, so a decision passes
 * only after it has held for about 30 ns at tt, and nearly twice that at
-* ss_hot. The PMOS core's input charge dummies keep its whole-core turn-on
-* kick shorter than that, and a longer filter delays every hand-over of the
-* step bench by the same time.
-.subckt deglitch vdd vss in pbias nbias out
+* ss_hot. A longer filter delays every hand-over of the step bench by the
+* same time.
+*
+* The kick outlasts the filter (it recovers within about 250 ns), so each
+* new decision is also held for a hold-off of about 550 ns at tt. A ramp
+* that starts at the output's edge keeps one hold line asserted until it
+* crosses an inverter threshold, and that line forces the comparator's
+* latch to the output's state. The first edge is never delayed, and the
+* hold-off ends before the step bench's return edge 1 us later.
+.subckt deglitch vdd vss in pbias nbias out hold_high hold_low
 XMsrcp      src_p    pbias    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 0.56 uA, half a cb_tail finger
 XMswp       ramp     in       src_p    vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; switch only
 XMswn       ramp     in       src_n    vss      sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; switch only
 XMsrcn      src_n    nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 0.56 uA, equal to the pull-up
-XCramp      ramp     vss      sky130_fd_pr__cap_mim_m3_1  w=3  l=3                                             ; 19 fF, 30 ns to mid-rail at tt
+XCramp      ramp     vss      sky130_fd_pr__cap_mim_m3_1  w=2.5  l=2.5                                         ; 14 fF, 23 ns to mid-rail at tt
 
 * schmitt trigger
 XMschp1     sch_p    ramp     vdd      vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; logic
@@ -33,6 +39,49 @@ XMoutp      held     held_b   vdd      vdd      sky130_fd_pr__pfet_01v8      w=1
 XMoutn      held     held_b   vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  ; logic
 XMout2p     out      held     vdd      vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; logic
 XMout2n     out      held     vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  ; logic
+
+* hold-off ramps
+* Each edge has a ramp of its own, reset to vss in the other state and
+* charged by the same pull-up stack, so both edges are timed alike. Four
+* cb_tail-sized units in series give about 0.14 uA, and the ramp crosses
+* the inverter threshold (near half the supply) about 550 ns after the
+* edge at tt.
+XMrsrc1     rsrc1    pbias    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 0.14 uA stack
+XMrsrc2     rsrc2    pbias    rsrc1    vdd      sky130_fd_pr__pfet_01v8_lvt  w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 0.14 uA stack
+XMrsrc3     rsrc3    pbias    rsrc2    vdd      sky130_fd_pr__pfet_01v8_lvt  w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 0.14 uA stack
+XMrsrc4     rsrc     pbias    rsrc3    vdd      sky130_fd_pr__pfet_01v8_lvt  w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 0.14 uA stack
+XMrsw       rise     held     rsrc     vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; switch only
+XMrrst      rise     held     vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; reset only
+XCrise      rise     vss      sky130_fd_pr__cap_mim_m3_1  w=5.7  l=5.7                                         ; 70 fF
+
+XMfsrc1     fsrc1    pbias    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 0.14 uA stack
+XMfsrc2     fsrc2    pbias    fsrc1    vdd      sky130_fd_pr__pfet_01v8_lvt  w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 0.14 uA stack
+XMfsrc3     fsrc3    pbias    fsrc2    vdd      sky130_fd_pr__pfet_01v8_lvt  w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 0.14 uA stack
+XMfsrc4     fsrc     pbias    fsrc3    vdd      sky130_fd_pr__pfet_01v8_lvt  w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 0.14 uA stack
+XMfsw       fall     out      fsrc     vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; switch only
+XMfrst      fall     out      vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; reset only
+XCfall      fall     vss      sky130_fd_pr__cap_mim_m3_1  w=5.7  l=5.7                                         ; 70 fF
+
+* ramp thresholds, two inverters each
+XMrinv1p    rise_b   rise     vdd      vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; logic
+XMrinv1n    rise_b   rise     vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  ; logic
+XMrinv2p    risen    rise_b   vdd      vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; logic
+XMrinv2n    risen    rise_b   vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  ; logic
+XMfinv1p    fall_b   fall     vdd      vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; logic
+XMfinv1n    fall_b   fall     vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  ; logic
+XMfinv2p    fallen   fall_b   vdd      vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; logic
+XMfinv2n    fallen   fall_b   vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  ; logic
+
+* hold lines
+* hold_high is the nor of held and risen, hold_low the nor of out and fallen
+XMhhp1      hh_mid   held     vdd      vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; stacked, double width
+XMhhp2      hold_high risen   hh_mid   vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; stacked, double width
+XMhhn1      hold_high held    vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; logic
+XMhhn2      hold_high risen   vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; logic
+XMhlp1      hl_mid   out      vdd      vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; stacked, double width
+XMhlp2      hold_low fallen   hl_mid   vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; stacked, double width
+XMhln1      hold_low out      vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; logic
+XMhln2      hold_low fallen   vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; logic
 .ends deglitch
 
 .subckt windet vdd vss inp inn vrefn vrefp cb_tail n_sel p_sel
@@ -40,16 +89,16 @@ XMout2n     out      held     vss      vss      sky130_fd_pr__nfet_01v8      w=0
 * ============================================================================
 * comparators
 * ============================================================================
-Xabove_n    vdd      vss      inp      inn      vrefn    cb_tail  raw_n    cmp
-Xabove_p    vdd      vss      inp      inn      vrefp    cb_tail  raw_p    cmp
+Xabove_n    vdd      vss      inp      inn      vrefn    cb_tail  hold_n_high hold_n_low raw_n  cmp
+Xabove_p    vdd      vss      inp      inn      vrefp    cb_tail  hold_p_high hold_p_low raw_p  cmp
 
 * ============================================================================
 * deglitch filters
 * ============================================================================
 XMfiltsrc   filt_n   cb_tail  vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 0.56 uA
 XMfiltdio   filt_n   filt_n   vss      vss      sky130_fd_pr__nfet_01v8      w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; pull-down line for both filters
-Xfilter_n   vdd      vss      raw_n    cb_tail  filt_n   above_n  deglitch
-Xfilter_p   vdd      vss      raw_p    cb_tail  filt_n   above_p  deglitch
+Xfilter_n   vdd      vss      raw_n    cb_tail  filt_n   above_n  hold_n_high hold_n_low  deglitch
+Xfilter_p   vdd      vss      raw_p    cb_tail  filt_n   above_p  hold_p_high hold_p_low  deglitch
 
 * ============================================================================
 * output buffers

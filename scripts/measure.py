@@ -255,16 +255,51 @@ def checked_points(args):
     return folder, points
 
 
+def read_lines(folder):
+    """Segment lines (n_en n_full p_en p_full over vdd) at each simulated point, by file."""
+    path = os.path.join(folder, "lines.txt")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: segment lines missing")
+    lines = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 5:
+                raise MeasureError(f"{path}:{number}: expected file and four line levels")
+            try:
+                levels = [float(field) for field in fields[1:]]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number") from None
+            if any(0.1 < level < 0.9 for level in levels):
+                raise MeasureError(f"{path}:{number}: a segment line is not at a logic level")
+            lines[fields[0]] = [int(level > 0.5) for level in levels]
+    return lines
+
+
+def segments_on(enable_n, full_n, enable_p, full_p):
+    """Cores and segments that the select lines turn on, as words."""
+    parts = []
+    for core, enable, full in (("ncore", enable_n, full_n), ("pcore", enable_p, full_p)):
+        if enable:
+            parts.append(f"{core} {'full' if full else 'a'}")
+    return ", ".join(parts) or "none"
+
+
 def post_ac(args):
     """Open-loop sweep from unity-feedback runs, one file per input common-mode point."""
     folder, points = checked_points(args)
-    print(f"# {'icm':>6} {'dir':>4} {'lp':>3} {'gain dB':>8} {'ugf MHz':>8} {'pm deg':>7}")
+    lines = read_lines(folder)
+    print(f"# {'icm':>6} {'dir':>4} {'lp':>3} {'gain dB':>8} {'ugf MHz':>8} {'pm deg':>7}  on")
     low_power_ugf = []
     for file, icm, direction, lp in points:
+        if file not in lines:
+            raise MeasureError(f"{file}: no segment lines recorded")
         table = read_wrdata(os.path.join(folder, file), ["frequency", "cl_re", "cl_im"])
         result = loop_figures(table["frequency"], open_from_unity(complex_column(table, "cl")))
         print(f"# {icm:6.3f} {direction:>4} {lp:3d} {result['gain_db']:8.2f} "
-              f"{result['ugf_hz'] / 1e6:8.2f} {result['pm_deg']:7.1f}")
+              f"{result['ugf_hz'] / 1e6:8.2f} {result['pm_deg']:7.1f}  {segments_on(*lines[file])}")
         emit("gain_db", result["gain_db"])
         emit("ugf_mhz", result["ugf_hz"] / 1e6)
         emit("pm_deg", result["pm_deg"])
@@ -330,6 +365,15 @@ def edges(time, wave, rail):
     return [(time[k + 1], bits[k + 1]) for k in where]
 
 
+def crossings(time, wave, rail):
+    """Half-supply crossings, interpolated between samples, with the new level."""
+    level = wave - 0.5 * rail
+    bits = (level > 0).astype(int)
+    where = np.nonzero(np.diff(bits) != 0)[0]
+    return [(float(time[k] + (time[k + 1] - time[k]) * level[k] / (level[k] - level[k + 1])), bits[k + 1])
+            for k in where]
+
+
 def post_trip(args):
     """Trip points, hysteresis and extra edges of the window detector."""
     folder = run_dir(args)
@@ -346,13 +390,64 @@ def post_trip(args):
         if not up or not down:
             raise MeasureError(f"{line}: no edge in the {'upward' if not up else 'downward'} ramp")
         extra += len(found) - 2
-        trip_up = float(np.interp(up[0], time, icm))
-        trip_down = float(np.interp(down[0], time, icm))
+        # read ahead of the select edge, where the hold-off switch kicks the inputs
+        trip_up = float(np.interp(up[0] - 100e-9, time, icm))
+        trip_down = float(np.interp(down[0] - 100e-9, time, icm))
         print(f"# {line}: trips {trip_up:.4f} V up, {trip_down:.4f} V down, {len(found)} edges")
         emit("hysteresis_mv", (trip_up - trip_down) * 1e3)
         emit("guard_mv", abs(trip_up - reference) * 1e3)
         emit("guard_mv", abs(trip_down - reference) * 1e3)
     emit("extra_edges", extra, "{:d}")
+    decision_times(folder, args.overdrive)
+
+
+def decision_times(folder, overdrive):
+    """Comparator delay from each input step to its raw output at half supply.
+
+    decisions.txt names each step, its time and the trip point that it
+    crosses. The step must end the given overdrive past that trip point.
+    """
+    holds = {(line, sense): f"v(xwindet.hold_{line}_{'high' if sense == 'rise' else 'low'})"
+             for line in ("n", "p") for sense in ("rise", "fall")}
+    table = read_wrdata(os.path.join(folder, "decision.dat"),
+                        ["time", "v(inp)", "v(xwindet.raw_n)", "v(xwindet.raw_p)", "v(vdd)"] + list(holds.values()))
+    time, icm, rail = table["time"], table["v(inp)"], table["v(vdd)"]
+    path = os.path.join(folder, "decisions.txt")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: step list missing")
+    steps = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 3 or fields[0] not in ("n_rise", "n_fall", "p_rise", "p_fall"):
+                raise MeasureError(f"{path}:{number}: expected step name, time and trip point")
+            try:
+                steps.append((fields[0], float(fields[1]), float(fields[2])))
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number") from None
+    if len(steps) != 4:
+        raise MeasureError(f"{path}: {len(steps)} steps, expected 4")
+    for name, at, trip in steps:
+        line, sense = name.split("_")
+        rising = sense == "rise"
+        level = float(np.interp(at + 0.5e-6, time, icm))
+        if abs((level - trip) - (overdrive if rising else -overdrive)) > 0.5e-3:
+            raise MeasureError(f"{name}: step ends at {level:.4f} V, not {overdrive * 1e3:.0f} mV past {trip:.4f} V")
+        found = [edge for edge, bit in crossings(time, table[f"v(xwindet.raw_{line})"], rail)
+                 if at < edge < at + 1e-6 and bit == int(rising)]
+        if not found:
+            raise MeasureError(f"{name}: no comparator edge within 1 us of the step")
+        print(f"# {name}: decided in {(found[0] - at) * 1e9:.1f} ns")
+        emit("decision_ns", (found[0] - at) * 1e9)
+
+        # the hold line of the new state pulses once, from the select edge
+        pulse = [edge for edge in crossings(time, table[holds[(line, sense)]], rail) if at < edge[0] < at + 1.2e-6]
+        if len(pulse) != 2 or pulse[0][1] != 1 or pulse[1][1] != 0:
+            raise MeasureError(f"{name}: hold line gives {len(pulse)} edges after the step, expected one pulse")
+        print(f"# {name}: held for {(pulse[1][0] - pulse[0][0]) * 1e9:.0f} ns")
+        emit("holdoff_ns", (pulse[1][0] - pulse[0][0]) * 1e9)
 
 
 def main(argv=None):
@@ -366,6 +461,7 @@ def main(argv=None):
     parser.add_argument("--loop", action="store_true", help="require the loop-gain injection runs")
     parser.add_argument("--vrefn", type=float, default=0.775)
     parser.add_argument("--vrefp", type=float, default=0.830)
+    parser.add_argument("--overdrive", type=float, default=0.020, help="decision step past each trip point, V")
     args = parser.parse_args(argv)
     handlers = {"ac": post_ac, "speed": post_speed, "cmloop": post_cmloop, "step": post_step, "states": post_states, "trip": post_trip}
     try:

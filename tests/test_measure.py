@@ -250,8 +250,56 @@ class Garbled(unittest.TestCase):
         with open(os.path.join(self.folder, "states.txt"), "w") as handle:
             handle.write(text)
 
+    def write_lines(self, text="closed.dat 0 0 1 1\nabsent.dat 1 0 1 0\n"):
+        with open(os.path.join(self.folder, "lines.txt"), "w") as handle:
+            handle.write(text)
+
+    def run_ac(self, *extra):
+        return subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "measure.py"), "ac",
+                               "--dir", self.folder] + list(extra), capture_output=True, text=True)
+
+    def test_cli_prints_segments_on(self):
+        self.write_states()
+        simulate("closed.sp", self.folder)
+        shutil.copy(os.path.join(self.folder, "closed.dat"), os.path.join(self.folder, "window.dat"))
+        shutil.copy(os.path.join(self.folder, "closed.dat"), os.path.join(self.folder, "above.dat"))
+        with open(os.path.join(self.folder, "points.txt"), "w") as handle:
+            handle.write("closed.dat 0.72 up 1\nwindow.dat 0.80 up 0\nabove.dat 0.90 up 1\n")
+        self.write_lines("closed.dat 0.001 0.002 0.998 0.999\nwindow.dat 1 1 1 1\nabove.dat 1 1 0 0\n")
+        result = self.run_ac()
+        self.assertEqual(result.returncode, 0, result.stderr)
+        rows = [line for line in result.stdout.splitlines() if line.startswith("# ") and "up" in line]
+        self.assertEqual(len(rows), 3)
+        self.assertTrue(rows[0].endswith("  pcore full"), rows[0])
+        self.assertTrue(rows[1].endswith("  ncore full, pcore full"), rows[1])
+        self.assertTrue(rows[2].endswith("  ncore full"), rows[2])
+        self.assertEqual(measure.segments_on(1, 0, 1, 0), "ncore a, pcore a")
+
+    def test_cli_missing_lines_raises(self):
+        self.write_states()
+        simulate("closed.sp", self.folder)
+        with open(os.path.join(self.folder, "points.txt"), "w") as handle:
+            handle.write("closed.dat 0.72 up 1\n")
+        result = self.run_ac()
+        self.assertNotEqual(result.returncode, 0)
+        self.write_lines("window.dat 1 0 1 0\n")
+        result = self.run_ac()
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(figures(result.stdout, "gain_db"), [])
+
+    def test_cli_half_level_line_raises(self):
+        self.write_states()
+        simulate("closed.sp", self.folder)
+        with open(os.path.join(self.folder, "points.txt"), "w") as handle:
+            handle.write("closed.dat 0.72 up 1\n")
+        self.write_lines("closed.dat 0 0.5 1 1\n")
+        result = self.run_ac()
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(figures(result.stdout, "gain_db"), [])
+
     def test_cli_missing_point_gives_no_figure(self):
         self.write_states()
+        self.write_lines()
         simulate("closed.sp", self.folder)
         with open(os.path.join(self.folder, "points.txt"), "w") as handle:
             handle.write("closed.dat 0.72 up 1\nabsent.dat 0.74 up 1\n")
@@ -287,13 +335,43 @@ class Garbled(unittest.TestCase):
 
 
 class Trip(unittest.TestCase):
+    # decision steps: name, step time, trip point, comparator delay, hold-off
+    STEPS = [("n_rise", 0.301e-6, 0.782, 33e-9, 540e-9), ("p_rise", 1.501e-6, 0.837, 36e-9, 610e-9),
+             ("p_fall", 2.701e-6, 0.823, 31e-9, 470e-9), ("n_fall", 3.901e-6, 0.768, 38e-9, 700e-9)]
+
     def setUp(self):
         self.folder = tempfile.mkdtemp(prefix="trip_")
 
     def tearDown(self):
         shutil.rmtree(self.folder)
 
-    def run_trip(self, glitch=False, drop_down=False):
+    def write_decisions(self, overdrive=0.020, double_pulse=False):
+        time = np.arange(0, 5.1e-6, 0.5e-9)
+        icm = np.full_like(time, 0.768 - 0.020)
+        lines = {name: np.zeros_like(time) for name in
+                 ("raw_n", "raw_p", "hold_n_high", "hold_n_low", "hold_p_high", "hold_p_low")}
+        for name, at, trip, delay, hold in self.STEPS:
+            line, sense = name.split("_")
+            past = trip + (overdrive if sense == "rise" else -overdrive)
+            icm[time >= at] = past
+            level = 1.0 if sense == "rise" else 0.0
+            lines[f"raw_{line}"][time >= at + delay] = level
+            select = at + delay + 30e-9
+            pulse = (time >= select) & (time < select + hold)
+            if double_pulse and name == "p_fall":
+                pulse |= (time >= select + hold + 100e-9) & (time < select + hold + 200e-9)
+            lines[f"hold_{line}_{'high' if sense == 'rise' else 'low'}"][pulse] = 1.0
+        columns = [time, icm, 1.8 * lines["raw_n"], 1.8 * lines["raw_p"], np.full_like(time, 1.8)]
+        columns += [1.8 * lines[name] for name in ("hold_n_high", "hold_n_low", "hold_p_high", "hold_p_low")]
+        with open(os.path.join(self.folder, "decision.dat"), "w") as handle:
+            handle.write("time v(inp) v(xwindet.raw_n) v(xwindet.raw_p) v(vdd) v(xwindet.hold_n_high) "
+                         "v(xwindet.hold_n_low) v(xwindet.hold_p_high) v(xwindet.hold_p_low)\n")
+            np.savetxt(handle, np.column_stack(columns), fmt="%.9e")
+        with open(os.path.join(self.folder, "decisions.txt"), "w") as handle:
+            for name, at, trip, _, _ in self.STEPS:
+                handle.write(f"{name} {at:.4e} {trip}\n")
+
+    def run_trip(self, glitch=False, drop_down=False, decisions=True):
         time = np.arange(0, 415e-6, 50e-9)
         icm = np.interp(time, [0, 5e-6, 205e-6, 210e-6, 410e-6, 415e-6], [0.70, 0.70, 0.90, 0.90, 0.70, 0.70])
         up = time < 207e-6
@@ -308,6 +386,11 @@ class Trip(unittest.TestCase):
         with open(os.path.join(self.folder, "trip.dat"), "w") as handle:
             handle.write("time v(inp) v(n_sel) v(p_sel) v(vdd)\n")
             np.savetxt(handle, np.column_stack([time, icm, 1.8 * n_sel, 1.8 * p_sel, rail]), fmt="%.9e")
+        if decisions:
+            self.write_decisions()
+        return self.post()
+
+    def post(self):
         return subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "measure.py"), "trip",
                                "--dir", self.folder], capture_output=True, text=True)
 
@@ -324,6 +407,18 @@ class Trip(unittest.TestCase):
             self.assertAlmostEqual(value, expected, delta=0.2)
         self.assertEqual(figures(result.stdout, "extra_edges"), [0.0])
 
+    def test_known_decisions_and_holds(self):
+        result = self.run_trip()
+        self.assertEqual(result.returncode, 0, result.stderr)
+        decisions = figures(result.stdout, "decision_ns")
+        holds = figures(result.stdout, "holdoff_ns")
+        self.assertEqual(len(decisions), 4)
+        self.assertEqual(len(holds), 4)
+        for value, (_, _, _, delay, hold) in zip(decisions, self.STEPS):
+            self.assertAlmostEqual(value, delay * 1e9, delta=0.6)
+        for value, (_, _, _, _, hold) in zip(holds, self.STEPS):
+            self.assertAlmostEqual(value, hold * 1e9, delta=1.0)
+
     def test_glitch_counts_two_edges(self):
         result = self.run_trip(glitch=True)
         self.assertEqual(result.returncode, 0, result.stderr)
@@ -333,6 +428,32 @@ class Trip(unittest.TestCase):
         result = self.run_trip(drop_down=True)
         self.assertNotEqual(result.returncode, 0)
         self.assertEqual(figures(result.stdout, "extra_edges"), [])
+
+    def test_missing_decision_file_fails(self):
+        result = self.run_trip(decisions=False)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(figures(result.stdout, "decision_ns"), [])
+
+    def test_short_overdrive_fails(self):
+        self.run_trip()
+        self.write_decisions(overdrive=0.010)
+        result = self.post()
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("not 20 mV past", result.stderr)
+
+    def test_second_hold_pulse_fails(self):
+        self.run_trip()
+        self.write_decisions(double_pulse=True)
+        result = self.post()
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("expected one pulse", result.stderr)
+
+    def test_garbled_decision_list_fails(self):
+        self.run_trip()
+        with open(os.path.join(self.folder, "decisions.txt"), "a") as handle:
+            handle.write("n_rise soon 0.78\n")
+        result = self.post()
+        self.assertNotEqual(result.returncode, 0)
 
 
 def run_cli(arguments):
