@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # measure.py   figure extractors for the Logta benches
 # ----------------------------------------------------------------------------
-"""Extract gain, unity-gain frequency, phase margin and settling time.
+"""Extract gain, unity-gain frequency, phase margin, settling time and edges.
 
 Every bench writes its waveforms with ngspice `wrdata` (wr_singlescale and
 wr_vecnames set) and this script turns them into `name = number` lines.
@@ -355,9 +355,76 @@ def post_trip(args):
     emit("extra_edges", extra, "{:d}")
 
 
+def read_holds(folder, name="holds.txt"):
+    path = os.path.join(folder, name)
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: hold list missing")
+    holds = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 5 or fields[3] not in ("up", "down"):
+                raise MeasureError(f"{path}:{number}: expected begin, end, icm, up or down, lp")
+            try:
+                begin, end, icm, lp = float(fields[0]), float(fields[1]), float(fields[2]), float(fields[4])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number") from None
+            if not begin < end:
+                raise MeasureError(f"{path}:{number}: hold ends at {end:.4g} s, before it begins")
+            if holds and begin < holds[-1][1]:
+                raise MeasureError(f"{path}:{number}: hold begins before the one above it ends")
+            if lp not in (0, 1):
+                raise MeasureError(f"{path}:{number}: lp {fields[4]} is not 0 or 1")
+            holds.append((begin, end, icm, fields[3], int(lp)))
+    if not holds:
+        raise MeasureError(f"{path}: no holds")
+    return holds
+
+
+def post_hold(args):
+    """Select-line edges after the first microsecond of every held source common mode."""
+    folder = run_dir(args)
+    table = read_wrdata(os.path.join(folder, "hold.dat"), ["time", "v(scm)", "icm", "v(n_sel)", "v(p_sel)", "v(vdd)"])
+    holds = read_holds(folder)
+    if args.expect and len(holds) != args.expect:
+        raise MeasureError(f"{len(holds)} holds, the bench has {args.expect}")
+    time, source, rail = table["time"], table["v(scm)"], table["v(vdd)"]
+    if time[-1] < holds[-1][1] * (1 - 1e-9):
+        raise MeasureError(f"run ends at {time[-1] * 1e6:.3f} us, before the last hold ends at {holds[-1][1] * 1e6:.3f} us")
+
+    # settled start below the first band
+    first = np.searchsorted(time, holds[0][0])
+    if rail[first] <= 0 or table["v(n_sel)"][first] > 0.1 * rail[first] or table["v(p_sel)"][first] < 0.9 * rail[first]:
+        raise MeasureError(f"detector not settled below the first band at {time[first] * 1e6:.3f} us")
+
+    found = {line: np.array([at for at, level in edges(time, table[f"v({line})"], rail)]) for line in ("n_sel", "p_sel")}
+    total = 0
+    print(f"# {'us':>8} {'icm':>7} {'held':>6} {'dir':>4} {'lp':>3} {'line':>5} {'edges':>5}")
+    for begin, end, icm, direction, lp in holds:
+        inside = (time >= begin) & (time <= end)
+        if np.count_nonzero(inside) < 10:
+            raise MeasureError(f"hold at {begin * 1e6:.3f} us has {np.count_nonzero(inside)} samples")
+        held = source[inside]
+        if np.max(np.abs(held - (2 * icm - args.vocm))) > 1e-4:
+            raise MeasureError(f"hold at {begin * 1e6:.3f} us: source at {np.min(held):.4f} to {np.max(held):.4f} V, "
+                               f"the hold list gives {2 * icm - args.vocm:.4f} V")
+        judged = (time > begin + args.ignore) & (time <= end)
+        if not np.any(judged):
+            raise MeasureError(f"hold at {begin * 1e6:.3f} us is no longer than {args.ignore * 1e6:.2g} us")
+        level = float(np.mean(table["icm"][judged]))
+        for line, at in found.items():
+            count = int(np.count_nonzero((at > begin + args.ignore) & (at <= end)))
+            if count:
+                print(f"# {begin * 1e6:8.3f} {level:7.4f} {icm:6.3f} {direction:>4} {lp:3d} {line:>5} {count:5d}")
+            total += count
+    emit("edges", total, "{:d}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=["ac", "speed", "cmloop", "step", "states", "trip"])
+    parser.add_argument("bench", choices=["ac", "speed", "cmloop", "step", "states", "trip", "hold"])
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--points", default="points.txt")
     parser.add_argument("--expect", type=int, default=0, help="number of points the sweep must have")
@@ -366,8 +433,10 @@ def main(argv=None):
     parser.add_argument("--loop", action="store_true", help="require the loop-gain injection runs")
     parser.add_argument("--vrefn", type=float, default=0.775)
     parser.add_argument("--vrefp", type=float, default=0.830)
+    parser.add_argument("--vocm", type=float, default=0.84)
+    parser.add_argument("--ignore", type=float, default=1e-6, help="start of every hold left out of the edge count, in seconds")
     args = parser.parse_args(argv)
-    handlers = {"ac": post_ac, "speed": post_speed, "cmloop": post_cmloop, "step": post_step, "states": post_states, "trip": post_trip}
+    handlers = {"ac": post_ac, "speed": post_speed, "cmloop": post_cmloop, "step": post_step, "states": post_states, "trip": post_trip, "hold": post_hold}
     try:
         handlers[args.bench](args)
     except MeasureError as error:
