@@ -401,7 +401,7 @@ def post_hold(args):
 
     found = {line: np.array([at for at, level in edges(time, table[f"v({line})"], rail)]) for line in ("n_sel", "p_sel")}
     total = 0
-    print(f"# {'us':>8} {'icm':>7} {'held':>6} {'dir':>4} {'lp':>3} {'line':>5} {'edges':>5}")
+    print(f"# {'us':>8} {'icm':>7} {'held':>6} {'dir':>4} {'lp':>3} {'line':>5} {'edges':>5} {'first ns':>8}")
     for begin, end, icm, direction, lp in holds:
         inside = (time >= begin) & (time <= end)
         if np.count_nonzero(inside) < 10:
@@ -413,12 +413,13 @@ def post_hold(args):
         judged = (time > begin + args.ignore) & (time <= end)
         if not np.any(judged):
             raise MeasureError(f"hold at {begin * 1e6:.3f} us is no longer than {args.ignore * 1e6:.2g} us")
-        level = float(np.mean(table["icm"][judged]))
+        level = float(np.median(table["icm"][judged]))
         for line, at in found.items():
-            count = int(np.count_nonzero((at > begin + args.ignore) & (at <= end)))
-            if count:
-                print(f"# {begin * 1e6:8.3f} {level:7.4f} {icm:6.3f} {direction:>4} {lp:3d} {line:>5} {count:5d}")
-            total += count
+            late = at[(at > begin + args.ignore) & (at <= end)]
+            if late.size:
+                print(f"# {begin * 1e6:8.3f} {level:7.4f} {icm:6.3f} {direction:>4} {lp:3d} {line:>5} "
+                      f"{late.size:5d} {(late[0] - begin) * 1e9:8.0f}")
+            total += late.size
     emit("edges", total, "{:d}")
 
 
