@@ -44,7 +44,7 @@ Xncmfb   vdd vss outp outn vocm cmn nb_cmtail nb_casp n_full n_full_b  ncmfb
 Xpcore   vdd vss inp inn drain_p drain_n pb_tail pb_casp pb_casn pb_load pb_dref cmp
 +        p_en p_en_b p_full p_full_b  pcore
 Xpcmfb   vdd vss outp outn vocm cmp pb_tail pb_casn p_full p_full_b  pcmfb
-Xwindet  vdd vss inp inn vrefn vrefp cb_tail n_sel p_sel  windet
+Xwindet  vdd vss inp inn vrefn vrefp cb_tail ibias n_sel p_sel  windet
 Xselect  vdd vss n_sel p_sel lp
 +        n_en n_en_b n_full n_full_b p_en p_en_b p_full p_full_b  select
 .ends logta_open

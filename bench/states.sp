@@ -16,11 +16,11 @@
 + v(xdut.xwindet.xfilter_p.ramp)={nsp*vdd} v(xdut.xwindet.xfilter_p.held_b)={(1-nsp)*vdd} v(xdut.xwindet.xfilter_p.held)={nsp*vdd}
 + v(xdut.xwindet.xabove_n.drain_ref)={0.8*nsn} v(xdut.xwindet.xabove_n.drain_in)={0.8*(1-nsn)} v(xdut.xwindet.xabove_n.stage)={(1-nsn)*vdd}
 + v(xdut.xwindet.xabove_p.drain_ref)={0.8*(1-nsp)} v(xdut.xwindet.xabove_p.drain_in)={0.8*nsp} v(xdut.xwindet.xabove_p.stage)={nsp*vdd}
-+ v(xdut.xwindet.xfilter_n.rise)={nsn*vdd} v(xdut.xwindet.xfilter_n.rise_b)={(1-nsn)*vdd} v(xdut.xwindet.xfilter_n.risen)={nsn*vdd}
-+ v(xdut.xwindet.xfilter_n.fall)={(1-nsn)*vdd} v(xdut.xwindet.xfilter_n.fall_b)={nsn*vdd} v(xdut.xwindet.xfilter_n.fallen)={(1-nsn)*vdd}
++ v(xdut.xwindet.xfilter_n.rise)={(1-nsn)*vdd} v(xdut.xwindet.xfilter_n.rise_lo)={nsn*vdd}
++ v(xdut.xwindet.xfilter_n.fall)={nsn*vdd} v(xdut.xwindet.xfilter_n.fall_lo)={(1-nsn)*vdd}
 + v(xdut.xwindet.hold_n_high)=0 v(xdut.xwindet.hold_n_low)=0
-+ v(xdut.xwindet.xfilter_p.rise)={(1-nsp)*vdd} v(xdut.xwindet.xfilter_p.rise_b)={nsp*vdd} v(xdut.xwindet.xfilter_p.risen)={(1-nsp)*vdd}
-+ v(xdut.xwindet.xfilter_p.fall)={nsp*vdd} v(xdut.xwindet.xfilter_p.fall_b)={(1-nsp)*vdd} v(xdut.xwindet.xfilter_p.fallen)={nsp*vdd}
++ v(xdut.xwindet.xfilter_p.rise)={nsp*vdd} v(xdut.xwindet.xfilter_p.rise_lo)={(1-nsp)*vdd}
++ v(xdut.xwindet.xfilter_p.fall)={(1-nsp)*vdd} v(xdut.xwindet.xfilter_p.fall_lo)={nsp*vdd}
 + v(xdut.xwindet.hold_p_high)=0 v(xdut.xwindet.hold_p_low)=0
 
 * select block and switch lines

@@ -31,7 +31,7 @@ Cinn    inn    0      0.2p
 Xbias    vdd vss ibias vocm
 +        nb_tail nb_casn nb_casp nb_load nb_cmtail
 +        pb_tail pb_casp pb_casn pb_load pb_cmtail cb_tail  bias
-Xwindet  vdd vss inp inn vrefn vrefp cb_tail n_sel p_sel  windet
+Xwindet  vdd vss inp inn vrefn vrefp cb_tail ibias n_sel p_sel  windet
 Cn_sel   n_sel  0     20f
 Cp_sel   p_sel  0     20f
 

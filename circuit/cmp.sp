@@ -25,10 +25,10 @@ XMref2        drain_ref  ref        tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=3
 * ============================================================================
 * Four cross-coupled fingers beside three diode fingers hold the low side
 * until its current is 4/3 of the high side. Long fingers (0.43 x 2.4 um)
-* put the loads near strong inversion, where their current mismatch per
-* unit area is lowest, so the hysteresis spreads by about 1.4 mV sigma. The
-* tail current is raised with the load area to keep the decision within
-* 40 ns at ss_hot.
+* run at a gm/Id near 9, where a threshold mismatch moves their current
+* least, and with twice the old gate area they spread the hysteresis by
+* about 2 mV sigma against 3.6 mV. The tail current is raised with the load
+* area to keep the decision within 40 ns at ss_hot.
 XMdiode_in    drain_in   drain_in   vss   vss   sky130_fd_pr__nfet_01v8      w=1.29  l=2.4  nf=3  ad=0.2494 as=0.2494 pd=2.02   ps=2.02   ; 3 fingers
 XMdiode_ref   drain_ref  drain_ref  vss   vss   sky130_fd_pr__nfet_01v8      w=1.29  l=2.4  nf=3  ad=0.2494 as=0.2494 pd=2.02   ps=2.02   ; 3 fingers
 XMcross_in    drain_in   drain_ref  vss   vss   sky130_fd_pr__nfet_01v8      w=1.72  l=2.4  nf=4  ad=0.2494 as=0.3741 pd=1.16   ps=3.46   ; 4 fingers, sets hysteresis
@@ -45,7 +45,7 @@ XMhold_low    drain_ref  hold_low   vss   vss   sky130_fd_pr__nfet_01v8      w=0
 * output stage
 * ============================================================================
 * One load finger on each side feeds a PMOS mirror, which gives a rail to
-* rail edge at the latch crossover. The stage draws about 0.7 uA while
+* rail edge at the latch crossover. The stage draws about 0.9 uA while
 * drain_in is high and nothing in the other state.
 XMsense_in    mirror     drain_in   vss   vss   sky130_fd_pr__nfet_01v8      w=0.43  l=2.4  nf=1  ad=0.1247 as=0.1247 pd=1.44   ps=1.44   ; load finger
 XMsense_ref   stage      drain_ref  vss   vss   sky130_fd_pr__nfet_01v8      w=0.43  l=2.4  nf=1  ad=0.1247 as=0.1247 pd=1.44   ps=1.44   ; load finger

@@ -12,7 +12,7 @@ Xcore    vdd vss inp inn outp outn vocm
 +        pb_tail pb_casp pb_casn pb_load pb_dref
 +        n_en n_en_b n_full n_full_b p_en p_en_b p_full p_full_b  core
 
-Xwindet  vdd vss inp inn vrefn vrefp cb_tail n_sel p_sel  windet
+Xwindet  vdd vss inp inn vrefn vrefp cb_tail ibias n_sel p_sel  windet
 
 Xselect  vdd vss n_sel p_sel lp
 +        n_en n_en_b n_full n_full_b p_en p_en_b p_full p_full_b  select

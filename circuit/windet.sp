@@ -3,6 +3,20 @@
 * ----------------------------------------------------------------------------
 
 * ============================================================================
+* hold-off sink, eight units in series
+* ============================================================================
+.subckt sink8 vdd vss top bottom nref
+XM1         top      nref     s1       vss      sky130_fd_pr__nfet_01v8_lvt  w=5    l=1    ad=1.45  as=1.45  pd=10.58 ps=10.58 ; XMref unit
+XM2         s1       nref     s2       vss      sky130_fd_pr__nfet_01v8_lvt  w=5    l=1    ad=1.45  as=1.45  pd=10.58 ps=10.58 ; XMref unit
+XM3         s2       nref     s3       vss      sky130_fd_pr__nfet_01v8_lvt  w=5    l=1    ad=1.45  as=1.45  pd=10.58 ps=10.58 ; XMref unit
+XM4         s3       nref     s4       vss      sky130_fd_pr__nfet_01v8_lvt  w=5    l=1    ad=1.45  as=1.45  pd=10.58 ps=10.58 ; XMref unit
+XM5         s4       nref     s5       vss      sky130_fd_pr__nfet_01v8_lvt  w=5    l=1    ad=1.45  as=1.45  pd=10.58 ps=10.58 ; XMref unit
+XM6         s5       nref     s6       vss      sky130_fd_pr__nfet_01v8_lvt  w=5    l=1    ad=1.45  as=1.45  pd=10.58 ps=10.58 ; XMref unit
+XM7         s6       nref     s7       vss      sky130_fd_pr__nfet_01v8_lvt  w=5    l=1    ad=1.45  as=1.45  pd=10.58 ps=10.58 ; XMref unit
+XM8         s7       nref     bottom   vss      sky130_fd_pr__nfet_01v8_lvt  w=5    l=1    ad=1.45  as=1.45  pd=10.58 ps=10.58 ; XMref unit
+.ends sink8
+
+* ============================================================================
 * deglitch filter and hold-off
 * ============================================================================
 * A hand-over kicks the input common mode (pair channel charge, and the
@@ -14,12 +28,14 @@
 * same time.
 *
 * The kick outlasts the filter (it recovers within about 250 ns), so each
-* new decision is also held for a hold-off of about 550 ns at tt. A ramp
-* that starts at the output's edge keeps one hold line asserted until it
-* crosses an inverter threshold, and that line forces the comparator's
-* latch to the output's state. The first edge is never delayed, and the
-* hold-off ends before the step bench's return edge 1 us later.
-.subckt deglitch vdd vss in pbias nbias out hold_high hold_low
+* new decision is also held for a hold-off of about 550 ns at tt. At the
+* output's edge a precharged ramp starts to discharge through a current
+* sink mirrored from the 10 uA reference, and one hold line stays asserted
+* until the ramp crosses an inverter threshold. That line forces the
+* comparator's latch to the output's state. The first edge is never
+* delayed, and the hold-off ends before the step bench's return edge 1 us
+* later.
+.subckt deglitch vdd vss in pbias nbias nref out hold_high hold_low
 XMsrcp      src_p    pbias    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 0.56 uA, half a cb_tail finger
 XMswp       ramp     in       src_p    vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; switch only
 XMswn       ramp     in       src_n    vss      sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; switch only
@@ -41,50 +57,46 @@ XMout2p     out      held     vdd      vdd      sky130_fd_pr__pfet_01v8      w=1
 XMout2n     out      held     vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  ; logic
 
 * hold-off ramps
-* Each edge has a ramp of its own, reset to vss in the other state and
-* charged by the same pull-up stack, so both edges are timed alike. Four
-* cb_tail-sized units in series give about 0.14 uA, and the ramp crosses
-* the inverter threshold (near half the supply) about 550 ns after the
-* edge at tt.
-XMrsrc1     rsrc1    pbias    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 0.14 uA stack
-XMrsrc2     rsrc2    pbias    rsrc1    vdd      sky130_fd_pr__pfet_01v8_lvt  w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 0.14 uA stack
-XMrsrc3     rsrc3    pbias    rsrc2    vdd      sky130_fd_pr__pfet_01v8_lvt  w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 0.14 uA stack
-XMrsrc4     rsrc     pbias    rsrc3    vdd      sky130_fd_pr__pfet_01v8_lvt  w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 0.14 uA stack
-XMrsw       rise     held     rsrc     vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; switch only
-XMrrst      rise     held     vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; reset only
-XCrise      rise     vss      sky130_fd_pr__cap_mim_m3_1  w=5.7  l=5.7                                         ; 70 fF
+* Each edge has a ramp of its own, precharged to vdd in the other state, so
+* both edges are timed by the same sink. Sixteen units of the 10 uA
+* reference's diode in series sink about 0.6 uA, and the ramp
+* crosses the inverter threshold (near half the supply) about 550 ns after
+* the edge at tt. The sink comes from the reference because units mirrored
+* from cb_tail spread the hold-off by 11 % sigma. Once the threshold is
+* crossed the ramp is pulled to vss, which ends the hold line cleanly and
+* leaves the sink in the same state before every edge.
+XMrpre      rise     out      vdd      vdd      sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; precharge only
+XMrsw       rise     out      sink     vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; switch only
+XMrend1     rise     out      rend     vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; logic
+XMrend2     rend     rise_lo  vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; logic
+XCrise      rise     vss      sky130_fd_pr__cap_mim_m3_1  w=13.5 l=13.5                                        ; 0.38 pF
+XMfpre      fall     held     vdd      vdd      sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; precharge only
+XMfsw       fall     held     sink     vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; switch only
+XMfend1     fall     held     fend     vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; logic
+XMfend2     fend     fall_lo  vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; logic
+XCfall      fall     vss      sky130_fd_pr__cap_mim_m3_1  w=13.5 l=13.5                                        ; 0.38 pF
+Xsink1      vdd      vss      sink     sink1    nref     sink8
+Xsink2      vdd      vss      sink1    vss      nref     sink8
 
-XMfsrc1     fsrc1    pbias    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 0.14 uA stack
-XMfsrc2     fsrc2    pbias    fsrc1    vdd      sky130_fd_pr__pfet_01v8_lvt  w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 0.14 uA stack
-XMfsrc3     fsrc3    pbias    fsrc2    vdd      sky130_fd_pr__pfet_01v8_lvt  w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 0.14 uA stack
-XMfsrc4     fsrc     pbias    fsrc3    vdd      sky130_fd_pr__pfet_01v8_lvt  w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 0.14 uA stack
-XMfsw       fall     out      fsrc     vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; switch only
-XMfrst      fall     out      vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; reset only
-XCfall      fall     vss      sky130_fd_pr__cap_mim_m3_1  w=5.7  l=5.7                                         ; 70 fF
-
-* ramp thresholds, two inverters each
-XMrinv1p    rise_b   rise     vdd      vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; logic
-XMrinv1n    rise_b   rise     vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  ; logic
-XMrinv2p    risen    rise_b   vdd      vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; logic
-XMrinv2n    risen    rise_b   vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  ; logic
-XMfinv1p    fall_b   fall     vdd      vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; logic
-XMfinv1n    fall_b   fall     vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  ; logic
-XMfinv2p    fallen   fall_b   vdd      vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; logic
-XMfinv2n    fallen   fall_b   vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  ; logic
+* ramp thresholds
+XMrinvp     rise_lo  rise     vdd      vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; logic
+XMrinvn     rise_lo  rise     vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  ; logic
+XMfinvp     fall_lo  fall     vdd      vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; logic
+XMfinvn     fall_lo  fall     vss      vss      sky130_fd_pr__nfet_01v8      w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  ; logic
 
 * hold lines
-* hold_high is the nor of held and risen, hold_low the nor of out and fallen
+* hold_high is the nor of held and rise_lo, hold_low the nor of out and fall_lo
 XMhhp1      hh_mid   held     vdd      vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; stacked, double width
-XMhhp2      hold_high risen   hh_mid   vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; stacked, double width
+XMhhp2      hold_high rise_lo hh_mid   vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; stacked, double width
 XMhhn1      hold_high held    vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; logic
-XMhhn2      hold_high risen   vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; logic
+XMhhn2      hold_high rise_lo vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; logic
 XMhlp1      hl_mid   out      vdd      vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; stacked, double width
-XMhlp2      hold_low fallen   hl_mid   vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; stacked, double width
+XMhlp2      hold_low fall_lo  hl_mid   vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; stacked, double width
 XMhln1      hold_low out      vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; logic
-XMhln2      hold_low fallen   vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; logic
+XMhln2      hold_low fall_lo  vss      vss      sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; logic
 .ends deglitch
 
-.subckt windet vdd vss inp inn vrefn vrefp cb_tail n_sel p_sel
+.subckt windet vdd vss inp inn vrefn vrefp cb_tail nref n_sel p_sel
 
 * ============================================================================
 * comparators
@@ -97,8 +109,8 @@ Xabove_p    vdd      vss      inp      inn      vrefp    cb_tail  hold_p_high ho
 * ============================================================================
 XMfiltsrc   filt_n   cb_tail  vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 0.56 uA
 XMfiltdio   filt_n   filt_n   vss      vss      sky130_fd_pr__nfet_01v8      w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; pull-down line for both filters
-Xfilter_n   vdd      vss      raw_n    cb_tail  filt_n   above_n  hold_n_high hold_n_low  deglitch
-Xfilter_p   vdd      vss      raw_p    cb_tail  filt_n   above_p  hold_p_high hold_p_low  deglitch
+Xfilter_n   vdd      vss      raw_n    cb_tail  filt_n   nref     above_n  hold_n_high hold_n_low  deglitch
+Xfilter_p   vdd      vss      raw_p    cb_tail  filt_n   nref     above_p  hold_p_high hold_p_low  deglitch
 
 * ============================================================================
 * output buffers
