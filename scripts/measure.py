@@ -517,6 +517,11 @@ def post_hold(args):
             total += late.size
     emit("edges", total, "{:d}")
 
+    # ICM just before each select edge, an analog figure that mismatch moves
+    for line, at in found.items():
+        for edge in at[at > holds[0][0]]:
+            emit("select_icm_mv", float(np.interp(edge - 100e-9, time, table["icm"])) * 1e3)
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])

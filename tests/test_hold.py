@@ -83,10 +83,9 @@ class HoldEdges(unittest.TestCase):
     def edges(self, *extra):
         result = self.measure(*extra)
         self.assertEqual(result.returncode, 0, result.stderr)
-        figures = [line for line in result.stdout.splitlines() if not line.startswith("#")]
+        figures = [line for line in result.stdout.splitlines() if line.startswith("edges = ")]
         self.assertEqual(len(figures), 1, result.stdout)
         name, value = figures[0].split(" = ")
-        self.assertEqual(name, "edges")
         holds = [line.split() for line in result.stdout.splitlines()[1:] if line.startswith("#")]
         return int(value), holds
 
@@ -107,6 +106,18 @@ class HoldEdges(unittest.TestCase):
         total, holds = self.edges("--expect", "4")
         self.assertEqual(total, 0)
         self.assertEqual(holds, [])
+
+    def test_select_levels(self):
+        # the ICM just before each edge, 0.5 mV below the held level of its hold
+        n_edge = self.holds[1][0] + 0.2e-6
+        p_edge = self.holds[2][0] + 0.3e-6
+        self.write(waveform(self.holds, [n_edge], [p_edge]))
+        result = self.measure()
+        levels = [float(line.split(" = ")[1]) for line in result.stdout.splitlines()
+                  if line.startswith("select_icm_mv = ")]
+        self.assertEqual(len(levels), 2)
+        self.assertAlmostEqual(levels[0], 789.5, delta=0.01)
+        self.assertAlmostEqual(levels[1], 833.5, delta=0.01)
 
     def test_cycling_hold(self):
         # p_sel toggles every 124 ns through the third hold: 7 of its edges lie after 1 us
