@@ -24,6 +24,8 @@
 + v(xdut.xselect.n_full_x)={(1-ns_nfull)*vdd} v(xdut.xselect.p_full_x)={(1-ns_pfull)*vdd}
 + v(xdut.xselect.xn_en.enable)={nsn*vdd} v(xdut.xselect.xn_en.late)={nsn*vdd} v(xdut.xselect.xn_en.early_b)={(1-nsn)*vdd}
 + v(xdut.xselect.xp_en.enable)={nsp*vdd} v(xdut.xselect.xp_en.late)={nsp*vdd} v(xdut.xselect.xp_en.early_b)={(1-nsp)*vdd}
++ v(xdut.xselect.xp_en.load_late)={nsp*vdd} v(xdut.xselect.xp_en.load_early_b)={(1-nsp)*vdd} v(xdut.xselect.xp_en.load_b)={(1-nsp)*vdd}
++ v(xdut.xselect.xp_en.load_mid)=0
 + v(xdut.xselect.xn_full.enable)={ns_nfull*vdd} v(xdut.xselect.xn_full.late)={ns_nfull*vdd} v(xdut.xselect.xn_full.early_b)={(1-ns_nfull)*vdd}
 + v(xdut.xselect.xp_full.enable)={ns_pfull*vdd} v(xdut.xselect.xp_full.late)={ns_pfull*vdd} v(xdut.xselect.xp_full.early_b)={(1-ns_pfull)*vdd}
 + v(xdut.n_en)={nsn*vdd} v(xdut.n_en_b)={(1-nsn)*vdd} v(xdut.p_en)={nsp*vdd} v(xdut.p_en_b)={(1-nsp)*vdd}

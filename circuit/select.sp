@@ -32,7 +32,7 @@ Cw_line_b   line_b   vss      5f
 .ends select_driver_n
 
 * ============================================================================
-* PMOS-core switch driver
+* PMOS-core switch drivers
 * ============================================================================
 * The loads and the tail switch on from the same edge, the load line a
 * little slower, because loads that sink before the tail current reaches
@@ -41,7 +41,11 @@ Cw_line_b   line_b   vss      5f
 * on the drain nodes makes up for what the load nodes draw from the outputs.
 * With the loads held on after the tail, the output common mode dipped by 22
 * to 38 mV at each turn-off.
-.subckt select_driver_p vdd vss x line line_b
+*
+* The b driver switches a segment of a core that already runs, so dn and dp
+* are at pb_dref and the loads only have to keep pace with the tail. Its
+* load line rises within a nanosecond.
+.subckt select_driver_p_full vdd vss x line line_b
 XMenp       enable   x        vdd      vdd      sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  ; logic
 XMenn       enable   x        vss      vss      sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; logic
 
@@ -52,7 +56,7 @@ XMlatep     late     early_b  vdd      vdd      sky130_fd_pr__pfet_01v8  w=0.84 
 XMlaten     late     early_b  vss      vss      sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; logic
 
 * load line, follows the enable at once
-XMlinep     line     x        vdd      vdd      sky130_fd_pr__pfet_01v8  w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98  ps=2.98  ; rises 0.6 ns after the tail line falls
+XMlinep     line     x        vdd      vdd      sky130_fd_pr__pfet_01v8  w=2.4  l=0.15 ad=0.696 as=0.696 pd=5.38  ps=5.38  ; twice the a driver's pull-up
 XMlinen     line     x        vss      vss      sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 55 fF well inside 2 ns
 
 * tail line, nor of enable and late
@@ -62,7 +66,46 @@ XMcompn1    line_b   enable   vss      vss      sky130_fd_pr__nfet_01v8  w=1    
 XMcompn2    line_b   late     vss      vss      sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; holds until late falls
 Cw_line     line     vss      5f
 Cw_line_b   line_b   vss      5f
-.ends select_driver_p
+.ends select_driver_p_full
+
+* The a driver turns the whole core on. While the core is off, dn and dp
+* drift down to the output common mode through the held cascodes, and the
+* tail needs about 15 ns to recharge them. The load line therefore rises
+* only after a second, longer delay (about 3 ns at tt), so the loads do not
+* sink from the outputs while the tail current still goes into dn and dp.
+* It falls at once.
+.subckt select_driver_p_en vdd vss x line line_b
+XMenp       enable   x        vdd      vdd      sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  ; logic
+XMenn       enable   x        vss      vss      sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; logic
+
+* delay
+XMdelp      early_b  enable   vdd      vdd      sky130_fd_pr__pfet_01v8  w=0.42 l=2    ad=0.122 as=0.122 pd=1.42  ps=1.42  ; long, slow edge
+XMdeln      early_b  enable   vss      vss      sky130_fd_pr__nfet_01v8  w=0.42 l=2    ad=0.122 as=0.122 pd=1.42  ps=1.42  ; long, slow edge
+XMlatep     late     early_b  vdd      vdd      sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  ; logic
+XMlaten     late     early_b  vss      vss      sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; logic
+
+* load delay
+XMldelp     load_early_b enable vdd    vdd      sky130_fd_pr__pfet_01v8  w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42  ; long, slow edge
+XMldeln     load_early_b enable vss    vss      sky130_fd_pr__nfet_01v8  w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42  ; long, slow edge
+XMllatep    load_late load_early_b vdd vdd      sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  ; logic
+XMllaten    load_late load_early_b vss vss      sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; logic
+
+* load line, and of enable and load_late
+XMlnandp1   load_b   enable   vdd      vdd      sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  ; logic
+XMlnandp2   load_b   load_late vdd     vdd      sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  ; logic
+XMlnandn1   load_b   enable   load_mid vss      sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  ; stacked, double width
+XMlnandn2   load_mid load_late vss     vss      sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  ; stacked, double width
+XMlinep     line     load_b   vdd      vdd      sky130_fd_pr__pfet_01v8  w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98  ps=2.98  ; logic
+XMlinen     line     load_b   vss      vss      sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 55 fF well inside 2 ns
+
+* tail line, nor of enable and late
+XMcompp1    comp_mid enable   vdd      vdd      sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  ; stacked, double width
+XMcompp2    line_b   late     comp_mid vdd      sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  ; stacked, double width
+XMcompn1    line_b   enable   vss      vss      sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; asserts at once
+XMcompn2    line_b   late     vss      vss      sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; holds until late falls
+Cw_line     line     vss      5f
+Cw_line_b   line_b   vss      5f
+.ends select_driver_p_en
 
 .subckt select vdd vss n_sel p_sel lp n_en n_en_b n_full n_full_b p_en p_en_b p_full p_full_b
 
@@ -109,8 +152,8 @@ XMpfulln2   p_full_m ctrl     vss      vss      sky130_fd_pr__nfet_01v8  w=0.84 
 * ============================================================================
 Xn_en       vdd      vss      n_en_x   n_en     n_en_b   select_driver_n
 Xn_full     vdd      vss      n_full_x n_full   n_full_b select_driver_n
-Xp_en       vdd      vss      p_en_x   p_en     p_en_b   select_driver_p
-Xp_full     vdd      vss      p_full_x p_full   p_full_b select_driver_p
+Xp_en       vdd      vss      p_en_x   p_en     p_en_b   select_driver_p_en
+Xp_full     vdd      vss      p_full_x p_full   p_full_b select_driver_p_full
 
 * wire estimate
 Cw_lp       lp       vss      5f
