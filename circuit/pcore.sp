@@ -88,11 +88,14 @@ XMsw_load_n_b   lsn_b      p_full     vss        vss       sky130_fd_pr__nfet_01
 XMsw_load_p_b   lsp_b      p_full     vss        vss       sky130_fd_pr__nfet_01v8      w=6     l=0.35 nf=4  ad=0.87   as=1.305  pd=7.16   ps=10.74
 
 * charge dummies
+* The b segment switches while the a segment runs, and the dip that its
+* cmp units leave on cmp reaches the outputs through the a segment's cmp
+* loads. Its cmp dummy therefore holds all six units, twice the a dummy.
 XMdum_in_p_b    p_full_b   inp        p_full_b   vdd       sky130_fd_pr__pfet_01v8_lvt  w=1     l=1          ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMdum_in_n_b    p_full_b   inn        p_full_b   vdd       sky130_fd_pr__pfet_01v8_lvt  w=1     l=1          ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMdum_tail_b    p_full_b   pb_tail    p_full_b   vdd       sky130_fd_pr__pfet_01v8      w=30    l=1    nf=6  ad=4.35   as=5.8    pd=31.74  ps=42.32
 XMdum_fix_b     p_full     pb_load    p_full     vss       sky130_fd_pr__nfet_01v8      w=18    l=4    nf=5  ad=3.132  as=3.132  pd=23.34  ps=23.34 ; nine sixteenths of a fixed load
-XMdum_cm_b      p_full     cmp        p_full     vss       sky130_fd_pr__nfet_01v8      w=5.04  l=2    nf=6  ad=0.7308 as=0.9744 pd=6.78   ps=9.04
+XMdum_cm_b      p_full     cmp        p_full     vss       sky130_fd_pr__nfet_01v8      w=10.08 l=2    nf=12 ad=1.4616 as=1.7052 pd=13.56  ps=15.82 ; six cmp units
 
 * ============================================================================
 * cascode boosters, one a side
