@@ -552,6 +552,81 @@ corner that gave it, from ``signoff sim signoff/logta.toml BENCH``.
    hand-overs that undo themselves go with ``handover_cm``, and the
    checkpoints after a hand-over with the loops' target difference.
 
+4.23 Hand-over kicks by kind and path
+   Sorted by kind, the worst hand-overs of the function bench are the
+   PMOS core's turn-on with LP high (Vref+ falling, 20.9 mV at ss_cold)
+   and the NMOS core's turn-off while the PMOS b segment turns on (Vref-
+   falling with LP high, 24.1 mV at ff_hot) (extracted, ``signoff sim
+   signoff/logta.toml function``, commit d0effb7). Every kick peaks 1 to
+   56 ns after the edge, and the output common mode then returns to
+   within 3 mV of its old level (5.3 mV at ff_hot). A short deck that
+   drives the switch drivers from ideal edges at a fixed input common mode
+   gives each line group alone, at tt, ss_cold and ff_hot, as listed below
+   (peak output common-mode excursion in mV).
+
+   ============== ======= ======= =======
+   lines          tt      ss_cold ff_hot
+   ============== ======= ======= =======
+   p_b on         +13.6   +11.5   +20.0
+   p_b off        -6.3    +6.7    -8.0
+   p_a on         -16.7   -18.8   -12.0
+   p_a off        +9.3    +9.3    +9.0
+   n_b on         -13.4   -9.1    -16.1
+   n_b off        +7.3    +5.4    +9.6
+   ============== ======= ======= =======
+
+   With the input common mode held to its divider value by an ideal
+   common-mode source, every excursion at tt moved by less than 1.3 mV, so
+   the pairs' channel charge reaches the detector but not the output. A b
+   segment that turns on beside a running segment kicks the CMFB line of
+   its core. In the PMOS core its new cmp units dip cmp by 28 mV for
+   about 10 ns and the a segment's cmp loads sink less. In the NMOS core
+   the b tail sinks before the loads have charged their floating drain
+   nodes. At a whole-core turn-on of the PMOS core, dn and dp have drifted
+   from 1.01 to 0.84 V, and the tail recharges them for about 15 ns while
+   the loads already sink. Attempts, in the short deck at tt unless named:
+
+   1. Charge dummies on pb_casn (2 x 2/0.5 um per pcore segment, 2 x
+      1.65/0.5 um in the pcmfb b segment): b turn-on 13.6 to 12.1 mV, but
+      b turn-off -6.3 to +12.8 mV. pb_casn jumped by 170 mV instead of
+      dipping by 70 mV and the output kick stayed, so pb_casn is not the
+      path. Not kept.
+   2. NMOS driver timing. Without the tail-to-load skew the NMOS b turn-on
+      gave -10.6 mV and the LP-low whole-core turn-on +12.5 mV. With half
+      the delay it gave -11.6 and +8.1 mV. Loads first on the b driver gave
+      +9.5 mV, but Vref+ rising with LP high went from 6.1 to 15.7 mV. The
+      ncmfb b segment switched 5 ns after the core's gave -13.8 mV, and
+      twice the ncore b cmn dummy gave -13.0 mV. Not kept.
+   3. PMOS drivers split by segment. The a driver holds its load line back
+      by a second delay (L 8 um, about 3 ns at tt): whole-core turn-on
+      -16.7 to -7.3 mV at tt and -18.8 to -9.5 mV at ss_cold. With L 16 um
+      it overshot to +9.6 mV, and the LP-low whole-core turn-on to
+      +18.8 mV. The b driver's load-line pull-up goes from 1.2 to 2.4 um:
+      b turn-on 13.6 to 11.3 mV. A b tail that waited one delay gave
+      13.2 mV. Function bench 11.5 mV at tt, 10.6 mV at ss_cold, 15.9 mV
+      at ss_hot and 23.5 mV at ff_hot, no errors, and settling 390.1 ns
+      at ss_hot (extracted, ``signoff sim signoff/logta.toml function``
+      and ``step``, commit ae04b0c). Kept.
+   4. The PMOS b-segment cmp dummy from three to six cmp units, drawn: b
+      turn-on at ff_hot 18.1 to 11.4 mV with attempt 3. Function bench
+      11.0 mV at tt, 13.7 mV at ss_cold, 13.8 mV at ss_hot and 17.1 mV at
+      ff_hot, no errors. The b turn-off now overshoots (Vref- rising with
+      LP high 7.5 to 13.7 mV at ss_cold). Settling 387.3 ns at ss_hot,
+      cm_phase_margin 60.2 deg at ff_hot, and ``signoff run
+      signoff/core.toml`` passes (commit 6c18ed9). Kept.
+   5. The b driver's load line held until the a driver's, so that with LP
+      low the whole core's loads wait for dn and dp: 11.6 mV at ss_hot but
+      24.2 mV at ff_hot, where the LP-low whole-core turn-on went from 17.1
+      to 24.2 mV (function bench, extracted). Not kept.
+
+   An ideal hold of dn and dp at pb_dref while the core is off moved the
+   output common mode by 57 to 114 mV, because the held cascodes pass the
+   hold current to the outputs. A hold also has to cut the cascodes off.
+   The row stays open. What remains is the PMOS core's whole-core turn-on
+   with LP low (17.1 mV at ff_hot), the b segments' turn-on and turn-off,
+   whose dummies cannot match both edges, and the NMOS core's whole-core
+   turn-off.
+
 5 Layout
 --------
 
