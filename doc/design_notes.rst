@@ -662,3 +662,104 @@ corner that gave it, from ``signoff sim signoff/logta.toml BENCH``.
    The PMOS core's booster pairs have their bodies on their own sources.
    A row can now name its own body, and each PMOS row on another body gets
    its own n-well with taps on that net.
+
+6 Hold-off and comparator spread
+--------------------------------
+
+6.1 Hysteresis spread by small load fingers
+   With 30 mismatch samples the trip bench gave 2.9 to 18.1 mV of
+   hysteresis at tt (sigma 3.6 mV) with load fingers of 0.43 x 1.2 um at a
+   gm/Id near 15 (``signoff sim signoff/logta.toml trip --schematic
+   --samples 30``, tt, commit d0effb7). Larger fingers slow the latch, and
+   the decision time goes with load area over tail current. Tried in a
+   copy of the comparator, at ss_hot and with 10 samples at tt: four
+   times the area at the same W/L gave 1.2 mV sigma but a 90 ns decision
+   at 4 uA and 54 ns at 8 uA; twice the area at half the W/L gave 1.4 mV
+   and 48 ns at 5.7 uA. Three diode and four cross-coupled fingers of
+   0.43 x 2.4 um (gm/Id near 9) decide in 40 ns at 6.3 uA, with 15.5 to
+   16.1 mV of hysteresis at ss_hot from the 4/3 ratio. A 0.75 um pair in
+   place of 0.8 um brings it to 12.9 to 14.5 mV over the four corners.
+   Kept, with 8.7 to 19.4 mV over 30 samples at every corner and 2.0 mV
+   sigma, against the 1.4 mV that 10 samples had suggested
+   (``signoff sim signoff/logta.toml trip --schematic --samples 30``,
+   commit 0c89754).
+
+6.2 Trip points read on the hold-off switch's kick
+   The trip bench read each trip point at its select edge. At that edge
+   the hold-off switch pulls a latch node to vss, which kicks the inputs
+   through the pair's gate-drain capacitance by -3.5 mV for about 10 ns
+   behind the 100 kOhm source, so the trip points looked up to 3.5 mV off
+   and asymmetric. The bench and its extractor now read the input common
+   mode 100 ns before each select edge, 0.1 mV of the slow ramp.
+
+6.3 Hold-off time over corners and samples
+   The hold-off must exceed the kick's recovery with the deglitch and
+   decision times at ss_hot (about 350 ns) and end within 0.85 us.
+
+   1. One slow ramp that follows the output through a starved inverter
+      and a Schmitt trigger, a hold line while the two disagree: 1060 ns
+      after a rising edge and 662 ns after a falling one at ss_hot,
+      because the stacked PMOS pull-up is weaker and the Schmitt
+      trigger's upper trip lies further from its rail.
+   2. A pull-up of one unit in series with two in parallel: 438 to 708 ns
+      over the corners, but 324 to 1081 ns with 30 samples. The falling
+      edge, timed through the filt_n mirror, spread by 13 to 18 % sigma.
+   3. A ramp of its own for each edge, charged by the same PMOS stack
+      from cb_tail, with an inverter threshold: both edges alike, but
+      513 to 878 ns at ss_cold with 30 samples (11 % sigma), from the PMOS
+      lvt units against the cb_tail diode.
+   4. Ramps discharged by a sink of 32 reference units in series (the
+      10 uA reference's own nfet lvt 5/1 device). When the sink had
+      idled, its channel took about 40 % of the ramp's charge at the next
+      edge, so the hold-off depended on the time since the last edge (400
+      against 454 ns at tt).
+   5. Sixteen reference units and each ramp pulled to vss once past its
+      threshold, so the sink starts from the same state at every edge:
+      485 ns at ff_hot to 641 ns at ss_cold, and 422 to 746 ns with 30 samples at
+      ss_cold and ff_hot (``signoff sim signoff/logta.toml trip
+      --schematic --samples 30``, commit 0c89754). Kept. Units of 1 um
+      width mirrored from the 5 um reference spread the corners from 600
+      to 1040 ns.
+
+6.4 Settling with the larger comparator loads
+   With the new comparator and its hold-off, the step bench settled in
+   396.3 ns at ss_hot (extracted, ``signoff sim signoff/logta.toml step
+   --corner ss_hot``, working tree of commit 64f0375). The deglitch
+   capacitor went from 19 to 14 fF, since the hold-off now covers the
+   kick: 390.4 ns. A faster filter is safe only with the hold-off, because
+   the filter alone no longer outlasts the kick.
+
+6.5 Step bench operating points
+   Each of the step bench's seven operating points spent 25 to 50 s in
+   gmin and source stepping that failed, before ngspice's transient
+   operating point found the state (4 min 55 s at ss_hot, extracted,
+   commit d0effb7). Both are skipped in that bench, so each point goes to
+   the transient operating point at once (3 min 20 s).
+
+6.6 Held input cycling between cores
+   With the source common mode held at ICM 0.834 V, ff_hot sample 1 with
+   LP low cycled p_sel for a whole 2 us hold: period about 250 ns, ICM
+   52 mV p-p (``signoff sim signoff/logta.toml hold --corner ff_hot
+   --samples 8``, extracted, commit 6fa3a7f, before the hold-off). Each
+   hand-over's dynamic kick carried the ICM back past a comparator whose
+   hysteresis was only 7.8 mV, and the 30 ns deglitch let the reversal
+   through. With the hold-off and the larger loads the same run counts no
+   cycle (commit 0c89754).
+
+6.7 Held-input bench start
+   From the nodesets of ``bench/states.sp`` the held-input bench's
+   operating point fails gmin and source stepping at tt, ss_hot and
+   ff_hot and falls back to a transient one, 38 to 48 s. A 5 us power-up
+   with KLU settles by 6 us at every corner in 17 to 23 s, so the bench
+   starts from power-up.
+
+6.8 Slow decisions on a held input
+   A comparator held within a fraction of a millivolt past its trip point
+   decides slowly, because the input current that tips the latch is
+   proportional to the overdrive. With the input held still in 2 mV steps
+   of ICM, such a decision can come 1 to 2 us into a hold, once, with no
+   reversal after it. Before the hold-off, 6 of the 9 failing runs of
+   ``hold_edges`` failed on such an edge alone (commit 6fa3a7f), and at
+   commit 0c89754 one run does (ff_hot sample 4, LP low, p_sel 1.28 us
+   into the hold at ICM 0.843 V). The row counts every edge after the
+   first 1 us, so it stays open on these.

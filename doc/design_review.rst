@@ -362,3 +362,165 @@ follow.
      - pb_casp is a replica of the cascode at the a-segment density with its source on pb_dref; the remaining step is left to the booster.
      - row ``handover_cm``.
      - The gate sits 52 mV off its operating value in full mode at turn-on (schematic); covered by ``handover_cm``, open.
+
+7 Review of the signed-off core
+-------------------------------
+
+The circuit with its drawn core was reviewed on its netlists, its sign-off
+run at commit ce01385 and further simulations on the extracted core at the
+four corners of the limits, at the four crossings and with fixed-seed
+mismatch. Every locked row held. The findings concern what the rows did not
+see yet. G4, G6 and G7 belong to the common-mode feedback and bias work,
+which is not built in this revision, so their fix is the plan's and their
+result is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 14 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - G1
+     - With 8 mismatch samples 15 hand-overs reversed in 7 of 16 samples
+       at tt and ff_hot. The switched pairs' channel charge kicks the ICM
+       by 13 to 25 mV through the 100 kOhm source, more than the
+       hysteresis of the weakest comparators.
+     - high
+     - A hold-off after each deglitch filter (design note 6.3) that keeps
+       the select line and forces its comparator's latch for 422 to
+       746 ns. The kick reaches the output by less than 1.3 mV (note
+       4.23), so no input charge dummies were added to the NMOS core.
+     - rows ``function_mismatch``, ``holdoff`` and ``hold_edges``.
+     - See section 9.
+   * - G2
+     - The trip bench's samples gave 4.1 to 16.7 mV of hysteresis while
+       the ``hysteresis`` row had no samples; every reversal of G1 was on
+       a comparator at 5.5 to 8.7 mV.
+     - high
+     - Three diode and four cross-coupled load fingers of 0.43 x 2.4 um,
+       a 0.75 um pair and a 6.3 uA tail (note 6.1).
+     - rows ``hysteresis_mismatch``, ``hysteresis``, ``trip_guard`` and
+       ``decision_time``.
+     - See section 9.
+   * - G3
+     - With the source common mode held at ICM 0.834 V, ff_hot sample 1
+       with LP low cycled p_sel for a whole hold (period 248 ns).
+     - high
+     - As G1 and G2, and a held-input bench (``bench/hold.sp``).
+     - row ``hold_edges``.
+     - See section 9.
+   * - G4
+     - A 1 MHz differential sine of 0.4 V p-p with LP low moved the output
+       common mode to 0.826 to 0.866 V with a 2 MHz ripple of 20 to
+       44 mV p-p, and one hand-over undid itself at ff_hot.
+     - high
+     - Planned: CMFB sense pairs with a linear range beyond the swing at
+       60 uS of common-mode transconductance or more per output, and a
+       swing bench.
+     - rows to come with that work.
+     - Open, not built in this revision.
+   * - G5
+     - Of 102 function errors at ff_hot and tt, 12 were not the circuit's:
+       a solver runt, checkpoints on an allowed trip point or inside a
+       kick, and gain pairs just after a hand-over.
+     - medium
+     - The function bench integrates as the trip bench does, the check
+       judges selection against the 17 mV trip budget and leaves
+       checkpoints within 0.5 us after a hand-over to ``handover_cm``,
+       and it reports the input-referred differential step at each
+       hand-over (note 3.10).
+     - rows ``function``, ``function_typical``, ``function_mismatch``.
+     - See section 9.
+   * - G6
+     - At the crossings settling was 389.6 ns at ff with resistors and
+       capacitors high and ``ugf_flatness`` 1.217.
+     - medium
+     - Planned with the current budget of section 5 of the plan.
+     - rows ``settling``, ``ugf_flatness``, crossings.
+     - Open. Settling at the corners of the limits is kept within its
+       limit in this revision.
+   * - G7
+     - Four fifths of the 139.8 uA supply did not reach a core; the
+       figure of merit was 122 to 194 MHz pF/mA.
+     - medium
+     - Planned: bias replicas and CMFB currents cut to their roles.
+     - rows to come with that work.
+     - Open, not built in this revision.
+   * - G8
+     - CI took 35 min 32 s on 8 cores at commit ce01385.
+     - medium
+     - The function's mismatch runs on a crossings-only deck, the step
+       bench goes straight to the transient operating point (note 6.5).
+     - CI time on a clean clone.
+     - See section 9.
+
+8 Review of the revised detector and current budgets
+----------------------------------------------------
+
+One reviewer with only the specification, the revised plan and the
+findings above worked the revised sections by hand. The findings were
+checked against the measured figures and folded into sections 4 to 6 of
+the plan. The detector was then built as section 6 of the plan describes,
+so it was not reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 14 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - K1
+     - A hold-off on the select line alone lets a kicked comparator reverse
+       the line when the hold-off ends (ff_hot sample 1: the kick takes the
+       ICM to 0.7601 V against a falling trip of 0.7736 V).
+     - high
+     - The hold line pulls the comparator's low latch node to vss for as
+       long as the hold-off lasts.
+     - rows ``hold_edges``, ``function_mismatch``, ``holdoff``.
+     - See section 9.
+   * - K2
+     - An 8 mV floor over 30 samples needs a hysteresis sigma near 1.2 mV
+       against 3.4 mV, about seven times the load area.
+     - high
+     - Twice the load area at half the W/L (gm/Id near 9) with a 4/3
+       ratio, 2.0 mV sigma, and the nominal hysteresis raised to 12.9 to
+       14.5 mV so that the floor holds. Seven times the area would need
+       about 15 uA per comparator for the 40 ns decision (note 6.1).
+     - rows ``hysteresis_mismatch``, ``trip_guard``, ``decision_time``,
+       ``settling``.
+     - See section 9.
+   * - K3
+     - Linearising the CMFB sense pairs halves their common-mode
+       transconductance.
+     - medium
+     - Planned with G4.
+     - rows to come with that work.
+     - Open, not built in this revision.
+   * - K4
+     - A 40 ns decision and a 60 ns deglitch make 100 ns against 90 ns of
+       the settling budget at ss_hot.
+     - medium
+     - Decision 37 to 39 ns at ss_hot, and the deglitch capacitor at
+       14 fF, which the hold-off allows (note 6.4).
+     - rows ``settling`` and ``decision_time``.
+     - See section 9.
+   * - K5
+     - A figure of merit of 250 in every region does not fit the tail
+       range of section 4 of the plan.
+     - low
+     - Planned with G7.
+     - rows to come with that work.
+     - Open, not built in this revision.
+
+9 Results of the revised detector
+---------------------------------
+
+RESULTS_TO_FILL

@@ -1,18 +1,5 @@
 # Logta
 
-The project is set up on a Debian machine that has ngspice 45, the SKY130
-PDK under `$PDK_ROOT`, KLayout, Magic, netgen, Icarus Verilog, OpenVAF,
-OpenROAD with its flow scripts under `$FLOW_HOME`, and `signoff`, the
-sign-off command of the design machine, with these two commands:
-
-```
-sudo apt-get install make python3-numpy python3-scipy python3-matplotlib
-python3 -m pip install --break-system-packages klayout
-```
-
-`make test` then checks the extractors, the function check, the model fit,
-the datasheet generator and the control logic's reset test.
-
 Logta is a fully differential telescopic amplifier IP on SKY130 for the
 baseband of a low-IF receiver, whose mixer output common mode moves with its
 gain setting. Two complementary telescopic cores share the outputs: an
@@ -212,6 +199,19 @@ fast library corners with a 5 % derate) and prints the worst slack and the
 violation count.
 
 ## 6 Commands
+
+The project is set up on a Debian machine that has ngspice 45, the SKY130
+PDK under `$PDK_ROOT`, KLayout, Magic, netgen, Icarus Verilog, OpenVAF,
+OpenROAD with its flow scripts under `$FLOW_HOME`, and `signoff`, the
+sign-off command of the design machine, with these two commands:
+
+```
+sudo apt-get install make python3-numpy python3-scipy python3-matplotlib
+python3 -m pip install --break-system-packages klayout
+```
+
+`make test` then checks the extractors, the function check, the model fit,
+the datasheet generator and the control logic's reset test.
 
 The user commands are listed below with their wall time on this machine,
 each on one ngspice thread.
