@@ -9,19 +9,11 @@ Logta function bench
 * with every trip point that mismatch can give, and at 60 mV/us outside,
 * with holds at both ends. A 20 mV differential square wave toggles every
 * 2 us for the closed-loop gain.
-.param lp=1 cf_side=10
-.include circuit/ncore.sp
-.include circuit/pcore.sp
-.include circuit/ncmfb.sp
-.include circuit/pcmfb.sp
-.include circuit/bias.sp
-.include circuit/cmp.sp
-.include circuit/select.sp
-.include bench/closed_loop.sp
+.param lp=1
+.include bench/function_setup.sp
 
 * supplies and references, ramped with the supply
 Vdd     vdd    0      pwl(0 0 5u {vdd})
-Vss     vss    0      0
 Vocm    vocm   0      pwl(0 0 5u 0.84)
 Vrefn   vrefn  0      pwl(0 0 5u 0.775)
 Vrefp   vrefp  0      pwl(0 0 5u 0.830)
@@ -33,14 +25,11 @@ Vscm    scm    0      pwl(0 0 5u 0.60 13u 0.60 14u 0.66 36u 0.88 38u 1.00 42u 1.
 +                         44u 0.88 66u 0.66 67u 0.60 78u 0.60 79u 0.66 101u 0.88
 +                         103u 1.00 107u 1.00 109u 0.88 131u 0.66 132u 0.60 137u 0.60)
 Vsd     sd     0      pulse(-0.01 0.01 11u 2n 2n 2u 4u)
-Bsrcp   src_p  0      v = v(scm) + 0.5*v(sd)
-Bsrcn   src_n  0      v = v(scm) - 0.5*v(sd)
 
-* Gear integration, because the trapezoidal rule rings on the supply
-* current through the large bias reservoirs. The run starts without an
-* operating point, so it can use the KLU solver, which is about 1.5 times
-* faster here. KLU fails the operating points of the other benches.
-.option method=gear klu
+* The run starts without an operating point, so it can use the KLU solver,
+* which is about 1.5 times faster here. KLU fails the operating points of
+* the other benches.
+.option klu
 
 .control
 set wr_singlescale
@@ -57,5 +46,6 @@ echo "lp_high_up   1 10e-6  42e-6" > segments.txt
 echo "lp_high_down 1 42e-6  71e-6" >> segments.txt
 echo "lp_low_up    0 75e-6  107e-6" >> segments.txt
 echo "lp_low_down  0 107e-6 136e-6" >> segments.txt
+echo "11e-6 2e-6" > square_wave.txt
 .endc
 .end

@@ -17,6 +17,8 @@ COLUMNS = ["time", "v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(src_p)", "v(src_
 SEGMENTS = [("lp_high_up", 1, 10e-6, 42e-6), ("lp_high_down", 1, 42e-6, 71e-6),
             ("lp_low_up", 0, 75e-6, 107e-6), ("lp_low_down", 0, 107e-6, 136e-6)]
 VDD = 1.8
+SQUARE_WAVE = (11e-6, 2e-6)
+LINES = ("n_en", "n_full", "p_en", "p_full")
 
 
 def ideal_run():
@@ -46,6 +48,41 @@ def ideal_run():
     return columns
 
 
+def edges_of(columns, line):
+    level = (columns[line] > 0.5 * VDD).astype(int)
+    return [columns["time"][k + 1] for k in np.nonzero(np.diff(level) != 0)[0]]
+
+
+def checkpoints():
+    return [SQUARE_WAVE[0] + k * SQUARE_WAVE[1] - 20e-9 for k in range(1, 63)]
+
+
+def with_gain_and_offset(columns, gain, offset):
+    """Outputs of an amplifier with closed-loop gain and input-referred offset."""
+    source_d = columns["v(src_p)"] - columns["v(src_n)"]
+    outd = gain * source_d + (1 - gain) * offset
+    columns["v(outn)"] = 0.84 + 0.5 * outd
+    columns["v(outp)"] = 0.84 - 0.5 * outd
+    return columns
+
+
+def move_edge(columns, lines, old, new):
+    """Move the edge of each line at time old to time new, adding none."""
+    time = columns["time"]
+    for line in lines:
+        wave = columns[line]
+        index = int(np.searchsorted(time, old))
+        before, after = wave[index - 2], wave[index + 1]
+        if new < old:
+            wave[(time >= new) & (time <= old)] = after
+        else:
+            wave[(time >= old - 5e-9) & (time < new)] = before
+
+
+def near(columns, at, span=50e-9):
+    return np.abs(columns["time"] - at) < span
+
+
 class FunctionCheck(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp(prefix="function_")
@@ -53,7 +90,7 @@ class FunctionCheck(unittest.TestCase):
     def tearDown(self):
         shutil.rmtree(self.folder)
 
-    def run_check(self, columns):
+    def write_run(self, columns):
         data = np.column_stack([columns[name] for name in COLUMNS])
         with open(os.path.join(self.folder, "function.dat"), "w") as handle:
             handle.write(" ".join(COLUMNS) + "\n")
@@ -61,7 +98,15 @@ class FunctionCheck(unittest.TestCase):
         with open(os.path.join(self.folder, "segments.txt"), "w") as handle:
             for name, lp, start, stop in SEGMENTS:
                 handle.write(f"{name} {lp} {start} {stop}\n")
+        with open(os.path.join(self.folder, "square_wave.txt"), "w") as handle:
+            handle.write(f"{SQUARE_WAVE[0]} {SQUARE_WAVE[1]}\n")
+
+    def run_script(self):
         return subprocess.run([sys.executable, SCRIPT, "--dir", self.folder], capture_output=True, text=True)
+
+    def run_check(self, columns):
+        self.write_run(columns)
+        return self.run_script()
 
     def errors(self, result):
         self.assertEqual(result.returncode, 0, result.stderr)
@@ -118,6 +163,8 @@ class FunctionCheck(unittest.TestCase):
         with open(os.path.join(self.folder, "segments.txt"), "w") as handle:
             for name, lp, start, stop in SEGMENTS:
                 handle.write(f"{name} {lp} {start} {stop}\n")
+        with open(os.path.join(self.folder, "square_wave.txt"), "w") as handle:
+            handle.write(f"{SQUARE_WAVE[0]} {SQUARE_WAVE[1]}\n")
         result = subprocess.run([sys.executable, SCRIPT, "--dir", self.folder], capture_output=True, text=True)
         self.assertNotEqual(result.returncode, 0)
         self.assertNotIn("errors = ", result.stdout)
@@ -128,6 +175,142 @@ class FunctionCheck(unittest.TestCase):
         result = self.run_check({name: values[keep] for name, values in columns.items()})
         self.assertNotEqual(result.returncode, 0)
         self.assertNotIn("errors = ", result.stdout)
+
+    def kinds(self, result):
+        self.assertEqual(result.returncode, 0, result.stderr)
+        counts = {}
+        for line in result.stdout.splitlines():
+            if line.startswith("# ") and " errors: " in line:
+                kind, count = line[2:].split(" errors: ")
+                counts[kind] = int(count)
+        self.assertEqual(set(counts), {"selection", "output_cm", "gain", "supply_current", "transitions"})
+        return counts
+
+    def steps(self, result):
+        self.assertEqual(result.returncode, 0, result.stderr)
+        return [float(line.split("=")[1]) for line in result.stdout.splitlines()
+                if line.startswith("handover_step_mv = ")]
+
+    def test_handover_step_known(self):
+        # 0 below the window, +1.5 mV inside, -0.5 mV above, input-referred
+        columns = ideal_run()
+        edge = edges_of(columns, "n_en")[0]
+        at = min(point for point in checkpoints() if point > edge)
+        move_edge(columns, ("n_en", "v(n_sel)"), edge, at - 0.3e-6)
+        n_sel = columns["v(n_sel)"] > 0.9
+        p_sel = columns["v(p_sel)"] > 0.9
+        offset = np.where(n_sel & p_sel, 1.5e-3, np.where(n_sel, -0.5e-3, 0.0))
+        offset[near(columns, at)] += 3e-3
+
+        # hand-overs with an odd and an even number of toggles between their checkpoints
+        toggles = set()
+        for edge in edges_of(columns, "n_en") + edges_of(columns, "p_en"):
+            here = max(point for point in checkpoints() if point < edge)
+            there = min(point for point in checkpoints() if point > edge + 0.5e-6)
+            toggles.add(round((there - here) / SQUARE_WAVE[1]) % 2)
+        self.assertEqual(toggles, {0, 1})
+
+        result = self.run_check(with_gain_and_offset(columns, -0.95, offset))
+        self.assertEqual(self.errors(result), 0)
+        steps = self.steps(result)
+        self.assertEqual(len(steps), 8)
+        for step, want in zip(steps, [1.5, -2.0, 2.0, -1.5] * 2):
+            self.assertAlmostEqual(step, want, delta=0.005)
+
+    def test_handover_step_sign(self):
+        columns = ideal_run()
+        offset = np.where(columns["v(n_sel)"] > 0.9, -1e-3, 0.0)
+        steps = self.steps(self.run_check(with_gain_and_offset(columns, -1.0, offset)))
+        self.assertEqual(len(steps), 8)
+        for step, want in zip(steps, [-1.0, 0.0, 0.0, 1.0] * 2):
+            self.assertAlmostEqual(step, want, delta=0.005)
+
+    def disturbed_after_hand_over(self, delay):
+        """Common-mode and differential kick at the first checkpoint after the first hand-over."""
+        columns = ideal_run()
+        edge = edges_of(columns, "n_en")[0]
+        at = min(point for point in checkpoints() if point > edge)
+        move_edge(columns, ("n_en", "v(n_sel)"), edge, at - delay)
+        self.assertAlmostEqual(edges_of(columns, "n_en")[0], at - delay, delta=10e-9)
+        kick = near(columns, at)
+        columns["v(outp)"][kick] += 0.03 + 0.0025
+        columns["v(outn)"][kick] += 0.03 - 0.0025
+        columns["v(inp)"][kick] = 0.74
+        columns["v(inn)"][kick] = 0.74
+        return self.kinds(self.run_check(columns))
+
+    def test_checkpoint_just_inside_hand_over_hold(self):
+        counts = self.disturbed_after_hand_over(0.49e-6)
+        self.assertEqual(counts["selection"], 0)
+        self.assertEqual(counts["output_cm"], 0)
+        self.assertEqual(counts["gain"], 0)
+
+    def test_checkpoint_just_outside_hand_over_hold(self):
+        counts = self.disturbed_after_hand_over(0.51e-6)
+        self.assertEqual(counts["selection"], 1)
+        self.assertEqual(counts["output_cm"], 1)
+        self.assertEqual(counts["gain"], 1)
+
+    def selection_at(self, level):
+        # 24.98 us lies inside the window with LP high, 4.6 us after the last hand-over
+        columns = ideal_run()
+        point = near(columns, 24.98e-6)
+        columns["v(inp)"][point] = level
+        columns["v(inn)"][point] = level
+        return self.kinds(self.run_check(columns))["selection"]
+
+    def test_selection_within_trip_budget(self):
+        self.assertEqual(self.selection_at(0.830 + 0.015), 0)
+        self.assertEqual(self.selection_at(0.775 - 0.015), 0)
+
+    def test_selection_outside_trip_budget(self):
+        self.assertEqual(self.selection_at(0.830 + 0.019), 1)
+        self.assertEqual(self.selection_at(0.775 - 0.019), 1)
+        self.assertEqual(self.selection_at(0.830 - 0.019), 0)
+
+    def assert_fails(self, result):
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("errors = ", result.stdout)
+        self.assertNotIn("handover_step_mv", result.stdout)
+
+    def test_garbled_waveform_fails(self):
+        self.write_run(ideal_run())
+        path = os.path.join(self.folder, "function.dat")
+        with open(path) as handle:
+            lines = handle.readlines()
+        lines[500] = lines[500].replace("e", "x", 1)
+        with open(path, "w") as handle:
+            handle.writelines(lines)
+        self.assert_fails(self.run_script())
+
+    def test_missing_segments_fails(self):
+        self.write_run(ideal_run())
+        os.remove(os.path.join(self.folder, "segments.txt"))
+        self.assert_fails(self.run_script())
+
+    def test_garbled_segments_fails(self):
+        self.write_run(ideal_run())
+        with open(os.path.join(self.folder, "segments.txt"), "a") as handle:
+            handle.write("lp_low_down 0 107e-6\n")
+        self.assert_fails(self.run_script())
+
+    def test_missing_square_wave_fails(self):
+        self.write_run(ideal_run())
+        os.remove(os.path.join(self.folder, "square_wave.txt"))
+        self.assert_fails(self.run_script())
+
+    def test_garbled_square_wave_fails(self):
+        self.write_run(ideal_run())
+        with open(os.path.join(self.folder, "square_wave.txt"), "w") as handle:
+            handle.write("11u 2e-6\n")
+        self.assert_fails(self.run_script())
+
+    def test_square_wave_off_checkpoints_fails(self):
+        # checkpoints a whole period apart see no edge of the square wave between them
+        self.write_run(ideal_run())
+        with open(os.path.join(self.folder, "square_wave.txt"), "w") as handle:
+            handle.write("11e-6 4e-6\n")
+        self.assert_fails(self.run_script())
 
 
 if __name__ == "__main__":
