@@ -274,13 +274,13 @@ The sources are laid out as the table shows.
 | path | contents |
 |---|---|
 | `circuit/` | one subcircuit a file: logta, core, ncore, pcore, ncmfb, pcmfb, bias, cmp, windet, select |
-| `bench/` | ngspice decks: ac, acends, speed, cmloop, targets, match, step, function, trip, power, offset, noise, logic; `states.sp` (operating-point state), `open_loop.sp`, `closed_loop.sp` and `loop_alone.sp` (shared set-ups); `logic_cosim.sv` (the co-simulation wrapper); `crossings.toml` |
+| `bench/` | ngspice decks: ac, acends, speed, cmloop, targets, match, step, function, crossing, trip, power, offset, noise, logic; `states.sp` (operating-point state), `open_loop.sp`, `closed_loop.sp`, `loop_alone.sp` and `function_setup.sp` (shared set-ups); `logic_cosim.sv` (the co-simulation wrapper); `crossings.toml` |
 | `layout/core.py` | draws ncore, pcore, ncmfb and pcmfb on klayout.db |
 | `model/` | `logta.va`, the fit (`fit.py`, `blocks.sp`), the model bench (`bench.py`, `amp.sp`, `model_ac.sp`) and the records (`records.py`, `records.sp`) |
 | `rtl/logta_ctrl.sv` | control logic |
 | `flow/` | OpenROAD flow script, configuration and constraints of the control logic |
 | `scripts/measure.py` | gain, UGF, phase-margin, flatness, settling and trip extractors |
-| `scripts/function_check.py` | error count of the function bench |
+| `scripts/function_check.py` | error count of the function and crossing benches |
 | `scripts/logic_reset.py` | reset test of the control logic in Icarus |
 | `scripts/datasheet.py`, `scripts/plots.py` | write `doc/datasheet.md` and its plots |
 | `scripts/margins.py` | writes `doc/margins.rst` |
