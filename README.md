@@ -226,7 +226,7 @@ each on one ngspice thread.
 | `make model` | fits the Verilog-A model to the schematic blocks and prints it against the transistors | 26 s |
 | `make model-records` | the model's ICM sweeps in 2 mV steps and a slow hand-over at every corner (`doc/model_records.rst`) | 32 s |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the last sign-off run (`RUN_COMMIT`, `SCHEMATIC_RUN` name its sources) | 4 s |
-| `make test` | tests of the extractors, function check, fit, datasheet and reset test | 26 s, 89 tests |
+| `make test` | tests of the extractors, function check, fit, datasheet and reset test | 39 s, 101 tests |
 | `make margins` | Vds - Vdsat of every core device at the binding cases (`doc/margins.rst`) | 34 s |
 | `make crossings` | each block's shortest bench at the crossing corners, outside CI | see `doc/crossings.rst` |
 
