@@ -18,7 +18,6 @@ SEGMENTS = [("lp_high_up", 1, 10e-6, 42e-6), ("lp_high_down", 1, 42e-6, 71e-6),
             ("lp_low_up", 0, 75e-6, 107e-6), ("lp_low_down", 0, 107e-6, 136e-6)]
 VDD = 1.8
 SQUARE_WAVE = (11e-6, 2e-6)
-LINES = ("n_en", "n_full", "p_en", "p_full")
 
 
 def ideal_run():
