@@ -226,7 +226,7 @@ each on one ngspice thread.
 | `make model` | fits the Verilog-A model to the schematic blocks and prints it against the transistors | 26 s |
 | `make model-records` | the model's ICM sweeps in 2 mV steps and a slow hand-over at every corner (`doc/model_records.rst`) | 32 s |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the last sign-off run (`RUN_COMMIT`, `SCHEMATIC_RUN` name its sources) | 4 s |
-| `make test` | tests of the extractors, function check, fit, datasheet and reset test | 26 s, 89 tests |
+| `make test` | tests of the extractors, function check, fit, datasheet and reset test | 39 s, 101 tests |
 | `make margins` | Vds - Vdsat of every core device at the binding cases (`doc/margins.rst`) | 34 s |
 | `make crossings` | each block's shortest bench at the crossing corners, outside CI | see `doc/crossings.rst` |
 
@@ -274,13 +274,13 @@ The sources are laid out as the table shows.
 | path | contents |
 |---|---|
 | `circuit/` | one subcircuit a file: logta, core, ncore, pcore, ncmfb, pcmfb, bias, cmp, windet, select |
-| `bench/` | ngspice decks: ac, acends, speed, cmloop, targets, match, step, function, trip, hold, power, offset, noise, logic; `states.sp` (operating-point state), `open_loop.sp`, `closed_loop.sp` and `loop_alone.sp` (shared set-ups); `logic_cosim.sv` (the co-simulation wrapper); `crossings.toml` |
+| `bench/` | ngspice decks: ac, acends, speed, cmloop, targets, match, step, function, crossing, trip, hold, power, offset, noise, logic; `states.sp` (operating-point state), `open_loop.sp`, `closed_loop.sp`, `loop_alone.sp` and `function_setup.sp` (shared set-ups); `logic_cosim.sv` (the co-simulation wrapper); `crossings.toml` |
 | `layout/core.py` | draws ncore, pcore, ncmfb and pcmfb on klayout.db |
 | `model/` | `logta.va`, the fit (`fit.py`, `blocks.sp`), the model bench (`bench.py`, `amp.sp`, `model_ac.sp`) and the records (`records.py`, `records.sp`) |
 | `rtl/logta_ctrl.sv` | control logic |
 | `flow/` | OpenROAD flow script, configuration and constraints of the control logic |
 | `scripts/measure.py` | gain, UGF, phase-margin, flatness, settling, trip and held-input edge extractors |
-| `scripts/function_check.py` | error count of the function bench |
+| `scripts/function_check.py` | error count of the function and crossing benches |
 | `scripts/logic_reset.py` | reset test of the control logic in Icarus |
 | `scripts/datasheet.py`, `scripts/plots.py` | write `doc/datasheet.md` and its plots |
 | `scripts/margins.py` | writes `doc/margins.rst` |
