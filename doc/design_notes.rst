@@ -216,6 +216,56 @@ its cause and the fix that stands in the sources. Figures are at tt (1.80 V,
    commit c87c5fc it had not ended after 20 minutes. The bench now
    integrates with Gear's method and runs in 4.2 s with no failure.
 
+3.10 Function check against its rows
+   With eight mismatch samples at tt, ss_cold and ff_hot the function
+   check counted 116 errors in 14 of 24 runs (``signoff sim
+   signoff/logta.toml function --samples 8``, extracted, commit d0effb7).
+   Fourteen of them were not the circuit's. Four came from a runt of 0.6
+   to 1.7 ns on p_sel and p_en (tt, sample 7), where the solver stepped
+   over a deglitch Schmitt trigger edge. Three were selection checkpoints
+   11 mV from a threshold, on the sample's own trip point, which lies
+   inside the 17 mV that ``trip_guard`` allows but outside the check's
+   10 mV guard band. One more was a selection checkpoint 15 ns after a
+   hand-over. Six were gain pairs whose first checkpoint fell 8 to 54 ns
+   after a hand-over, because the check skipped a pair only when the
+   hand-over lay between its checkpoints.
+
+   The function bench now integrates with ``trtol=1`` as the trip bench
+   does. The check judges the selection only outside the 17 mV trip
+   budget around each reference. Every checkpoint within 0.5 us after an
+   edge of n_en, n_full, p_en or p_full is left to ``handover_cm``. The
+   check also reports the differential step at each hand-over, referred
+   to the input, as ``handover_step_mv``: 0.07 to 0.12 mV without
+   mismatch and up to 3.2 mV with it. The counts by kind at the same
+   circuit are listed below (errors over the 8 samples and the nominal
+   run).
+
+   ======= ============================ ============================ ============================
+   corner  old bench, old check         old bench, new check         new bench, new check
+   ======= ============================ ============================ ============================
+   tt      43: transitions 40, selection 40: transitions 40         24: transitions 24
+           1, gain 2
+   ss_cold 14: transitions 12,          12: transitions 12           12: transitions 12
+           selection 2
+   ff_hot  59: transitions 54, gain 4,  54: transitions 54           54: transitions 54
+           selection 1
+   ======= ============================ ============================ ============================
+
+   With the new check and bench, 90 errors remain in 7 of 24 runs, and
+   every one is a hand-over that undoes itself (commit 3adfbd6). The finer
+   integration also no longer shows two such reversals, in tt samples 1
+   and 8. It lowers ``handover_cm`` without mismatch to 15.8 mV at tt,
+   20.6 mV at ss_cold and 21.1 mV at ff_hot, and it costs the function
+   bench 25 % more solver iterations.
+
+   The mismatch row ``function_mismatch`` now runs on the crossing bench.
+   That bench shares the function bench's set-up and runs only the slow
+   sweeps, starting from a transient operating point just below the
+   window, with 40 ns square-wave edges and a 40 ns largest step. It gives
+   the same counts in the same samples at the three corners (``signoff sim
+   signoff/logta.toml crossing --samples 8``, extracted, commit 26a8654)
+   in 108 s against 186 s for the function bench at tt, run side by side.
+
 4 Corners, mismatch and hand-over
 ---------------------------------
 
