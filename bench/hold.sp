@@ -94,7 +94,13 @@ end
 alter @vscm[pwl] = wave
 let stop = now
 
-tran 5n $&stop 0 50n uic
+* A 200 ns largest step takes 45 % of the time points off against 50 ns.
+* The select levels moved by less than 0.1 mV, and the cycling of ff_hot
+* sample 1 with LP low on the circuit before the hold-off still shows (13
+* edges after the first 1 us). A lone decision of ff_hot sample 4 with LP
+* low, within microvolts of its trip point, came 1.28 us into its hold
+* with 50 ns steps and within the first 1 us with 200 ns steps.
+tran 5n $&stop 0 200n uic
 let icm = (v(inp) + v(inn))/2
 wrdata hold.dat v(scm) icm v(n_sel) v(p_sel) v(vdd)
 
