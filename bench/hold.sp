@@ -2,10 +2,11 @@ Logta held-input bench
 * ----------------------------------------------------------------------------
 * hold.sp   held source common mode through both trip bands
 * ----------------------------------------------------------------------------
-* The source common mode steps through the n_sel band (ICM 0.755 to 0.795 V)
-* and the p_sel band (0.810 to 0.850 V), upward and then downward, in 2 mV
-* steps of ICM taken in 30 ns and held for 2 us each. The ICM is the mean of
-* the source and output common modes, so the source sits at 2 ICM - 0.84 V.
+* The source common mode steps through the n_sel band (ICM 0.758 to 0.792 V)
+* and the p_sel band (0.813 to 0.847 V), each the 17 mV trip budget on
+* either side of its reference, upward and then downward, in 2 mV steps of
+* ICM taken in 30 ns and held for 2 us each. The ICM is the mean of the
+* source and output common modes, so the source sits at 2 ICM - 0.84 V.
 * The differential source stays at zero and LP is fixed for the run.
 .param lp=1 cf_side=10
 .include circuit/ncore.sp
@@ -52,9 +53,9 @@ let ramp      = 5e-6
 let settle    = 8e-6
 let hold      = 2e-6
 let move      = 30e-9
-compose first values 0.755 0.810 0.848 0.795
-compose last  values 0.795 0.850 0.810 0.755
-compose count values 21    21    20    21
+compose first values 0.758 0.813 0.845 0.792
+compose last  values 0.792 0.847 0.813 0.758
+compose count values 18    18    17    18
 compose lead  values 60e-9 60e-9 30e-9 60e-9
 
 * staircase
