@@ -392,8 +392,10 @@ result is open.
      - high
      - A hold-off after each deglitch filter (design note 6.3) that keeps
        the select line and forces its comparator's latch for 422 to
-       746 ns. The kick reaches the output by less than 1.3 mV (note
-       4.23), so no input charge dummies were added to the NMOS core.
+       746 ns. The kick itself was not reduced: it reaches the output by
+       less than 1.3 mV (note 4.23), and with the comparator forced it
+       cannot reverse a decision, so input charge dummies for the NMOS
+       core were not tried.
      - rows ``function_mismatch``, ``holdoff`` and ``hold_edges``.
      - See section 9.
    * - G2

@@ -17,13 +17,17 @@ which keeps gm and supply current flat. With LP low both run at full
 current there, for a higher unity-gain frequency. Outside the window one
 core runs alone at full current. The output common mode is held at vocm
 (0.84 V) by both proportional CMFB loops acting on the shared output.
+Each detector line passes a comparator decision only after a short
+deglitch filter, and once it has changed it holds its new state for a
+hold-off of about 550 ns, during which it also forces its comparator's
+latch, so that the kick of the hand-over it causes cannot undo it.
 
 ## 1 Block diagram
 
 ```
                  vrefn vrefp                        lp
                    |     |                          |
-   inp ----+--->[ windet: 2 x cmp, deglitch ]--n_sel, p_sel-->[ select ]
+   inp ----+--->[ windet: 2 x cmp, deglitch, hold-off ]--n_sel, p_sel-->[ select ]
    inn ----+                                                       |
            |                     en, full and complement lines     |
            |      +------------------------------------------------+
@@ -221,20 +225,22 @@ each on one ngspice thread.
 | `make sim` | gain, UGF and phase margin against ICM, LP high, schematic | 33 s |
 | `make sweep MODE=full` | the same sweep with LP low | as `make sim` |
 | `make step` | closed-loop step bench, schematic | 41 s |
-| `make layout` | draws the four core cells into `build/layout`, pictures into `doc/` | 1.3 s |
+| `make layout` | draws the four core cells into `build/layout` | 0.6 s |
+| `make pictures` | draws the cells and rewrites their pictures in `doc/` | 1.4 s |
 | `make pex` | extracts the cells (capacitance only) and reruns the ac and step benches on them at tt | 6 min 45 s |
 | `make model` | fits the Verilog-A model to the schematic blocks and prints it against the transistors | 26 s |
 | `make model-records` | the model's ICM sweeps in 2 mV steps and a slow hand-over at every corner (`doc/model_records.rst`) | 32 s |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the last sign-off run (`RUN_COMMIT`, `SCHEMATIC_RUN` name its sources) | 4 s |
-| `make test` | tests of the extractors, function check, fit, datasheet and reset test | 39 s, 101 tests |
+| `make test` | tests of the extractors, function check, fit, datasheet and reset test | 42 s, 125 tests |
 | `make margins` | Vds - Vdsat of every core device at the binding cases (`doc/margins.rst`) | 34 s |
 | `make crossings` | each block's shortest bench at the crossing corners, outside CI | see `doc/crossings.rst` |
 
 `make sim CORNER=ss VDD=1.71 TEMP=-40` runs another corner (CORNER is one of
 tt, ss, ff, sf, fs, VDD 1.6 to 2.0 V, TEMP -55 to 125 C), and `make model`
 takes the same arguments. The times were taken at commit c87c5fc with an
-empty HOME (`make test` and `make datasheet` at dfc4562), the margins at
-commit e0dd9c1. `python3` must be the system
+empty HOME (`make datasheet` at dfc4562), the margins at commit e0dd9c1,
+and `make test`, `make layout` and `make pictures` at commit ebf88a7 in a
+working tree. `python3` must be the system
 Python that has NumPy, SciPy and matplotlib, or `PYTHON=` names one.
 
 ## 7 Sign-off
