@@ -4,12 +4,10 @@ Logta crossing bench
 * ----------------------------------------------------------------------------
 * The function bench without its power-up and its fast parts, for the
 * mismatch runs. The transient starts from the operating point at 0.66 V
-* source common mode, just below the window. The source sweeps at
-* 10 mV/us over 0.67 to 0.75 V and 0.78 to 0.86 V (ICM 0.755 to 0.795 V and
-* 0.81 to 0.85 V), which hold every trip point that the trip budget allows,
-* and at 60 mV/us elsewhere, up to 0.88 V and back, first with LP high and
-* then with LP low. LP falls below the window, where it selects nothing.
-* The 20 mV square wave toggles every 2 us on odd microseconds.
+* source common mode, just below the window, and the source sweeps 0.66 to
+* 0.88 V and back at 10 mV/us, first with LP high and then with LP low. LP
+* falls below the window, where it selects nothing. The 20 mV square wave
+* toggles every 2 us on odd microseconds.
 .param lp=1 nsn=0 nsp=1
 .include bench/function_setup.sp
 
@@ -19,13 +17,10 @@ Vocm    vocm   0      0.84
 Vrefn   vrefn  0      0.775
 Vrefp   vrefp  0      0.830
 Ibias   vdd    ibias  10u
-Vlp     lp     0      pwl(0 {vdd} 38u {vdd} 38.01u 0)
+Vlp     lp     0      pwl(0 {vdd} 48u {vdd} 48.01u 0)
 
-* source: LP high sweeps 3..37 us, LP low sweeps 39..73 us
-Vscm    scm    0      pwl(0 0.66 3u 0.66 3.2u 0.67 11.2u 0.75 11.7u 0.78 19.7u 0.86 20u 0.88
-+                         20.3u 0.86 28.3u 0.78 28.8u 0.75 36.8u 0.67 37u 0.66 39u 0.66
-+                         39.2u 0.67 47.2u 0.75 47.7u 0.78 55.7u 0.86 56u 0.88 56.3u 0.86
-+                         64.3u 0.78 64.8u 0.75 72.8u 0.67 73u 0.66 73.5u 0.66)
+* source: LP high sweeps 3..47 us, LP low sweeps 49..93 us
+Vscm    scm    0      pwl(0 0.66 3u 0.66 25u 0.88 47u 0.66 49u 0.66 71u 0.88 93u 0.66 93.5u 0.66)
 Vsd     sd     0      pulse(-0.01 0.01 1u 40n 40n 1.96u 4u)
 
 .include bench/states.sp
@@ -48,17 +43,17 @@ set wr_singlescale
 set wr_vecnames
 optran 0 0 0 100n 3u 0
 save inp inn outp outn src_p src_n n_sel p_sel vdd vdd#branch xdut.n_en xdut.n_full xdut.p_en xdut.p_full
-tran 5n 73.5u 0 40n
+tran 5n 93.5u 0 40n
 let n_en = v(xdut.n_en)
 let n_full = v(xdut.n_full)
 let p_en = v(xdut.p_en)
 let p_full = v(xdut.p_full)
 let supply = -vdd#branch
 wrdata function.dat v(inp) v(inn) v(outp) v(outn) v(src_p) v(src_n) v(n_sel) v(p_sel) n_en n_full p_en p_full supply v(vdd)
-echo "lp_high_up   1 0       20e-6" > segments.txt
-echo "lp_high_down 1 20e-6   37.5e-6" >> segments.txt
-echo "lp_low_up    0 38.5e-6 56e-6" >> segments.txt
-echo "lp_low_down  0 56e-6   73e-6" >> segments.txt
+echo "lp_high_up   1 0       25e-6" > segments.txt
+echo "lp_high_down 1 25e-6   47.5e-6" >> segments.txt
+echo "lp_low_up    0 48.5e-6 71e-6" >> segments.txt
+echo "lp_low_down  0 71e-6   93e-6" >> segments.txt
 echo "1e-6 2e-6" > square_wave.txt
 .endc
 .end
