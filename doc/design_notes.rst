@@ -730,9 +730,9 @@ corner that gave it, from ``signoff sim signoff/logta.toml BENCH``.
    16.1 mV of hysteresis at ss_hot from the 4/3 ratio. A 0.75 um pair in
    place of 0.8 um brings it to 12.9 to 14.5 mV over the four corners.
    Kept, with 8.7 to 19.4 mV over 30 samples at every corner and 2.0 mV
-   sigma, against the 1.4 mV that 10 samples had suggested
-   (``signoff sim signoff/logta.toml trip --schematic --samples 30``,
-   commit 0c89754).
+   sigma, against the 1.4 mV that 10 samples had suggested (sign-off run
+   in the clean-clone CI at commit ebf88a7). The lowest is sample 29 at
+   every corner.
 
 6.2 Trip points read on the hold-off switch's kick
    The trip bench read each trip point at its select edge. At that edge
@@ -808,8 +808,30 @@ corner that gave it, from ``signoff sim signoff/logta.toml BENCH``.
    decides slowly, because the input current that tips the latch is
    proportional to the overdrive. With the input held still in 2 mV steps
    of ICM, such a decision can come 1 to 2 us into a hold, once, with no
-   reversal after it. Before the hold-off, 6 of the 9 failing runs of
-   ``hold_edges`` failed on such an edge alone (commit 6fa3a7f), and at
-   commit 0c89754 one run does (ff_hot sample 4, LP low, p_sel 1.28 us
-   into the hold at ICM 0.843 V). The row counts every edge after the
-   first 1 us, so it stays open on these.
+   reversal after it, and the row ``hold_edges`` counts it like a cycle.
+   Before the hold-off, 6 of the 9 failing runs failed on such an edge
+   alone (commit 6fa3a7f). The recorded attempts on the row:
+
+   1. The hold-off and the larger comparator loads (notes 6.1 and 6.3):
+      the cycling is gone, and lone first decisions remain in 1 of 32 runs
+      (ff_hot sample 6, LP high, n_sel 1.25 us into its hold at ICM
+      0.768 V; sign-off run in the clean-clone CI at commit ebf88a7) and,
+      with the holds moved onto the 17 mV trip budget, in 3 of 32 (ff_hot
+      sample 7 with LP low and high, n_sel 1.02 us into its hold at
+      0.786 V, and tt sample 1 with LP low, 1.02 us at 0.768 V; commit
+      e9e0d91). Kept.
+   2. The held-input bench at a 200 ns largest step in place of 50 ns: the
+      lone decision of ff_hot sample 4 with LP low moved from 1.28 us into
+      its hold to within the first 1 us, so where such a decision falls is
+      set by the solver's error as much as by the circuit (50 ns in a
+      sign-off run at commit 739e4c5, 200 ns in ``signoff sim
+      signoff/logta.toml hold --corner ff_hot --samples 4 --at lp=0`` at
+      commit ebf88a7). Kept for the run time, not as a fix.
+   3. Comparator tails at 8 uA (14 units) in place of 6.3 uA: the three
+      lone decisions of commit e9e0d91 come within the first 1 us (ff_hot
+      samples 1 to 7 and tt samples 1 and 2, LP low, 0 edges, working tree
+      of commit b332687 with the tail at 14 units). Not kept,
+      because the detector would exceed its 16 uA budget and a hold can
+      still land closer to a trip point.
+
+   The row stays open on these lone decisions.
