@@ -19,28 +19,27 @@ XM8         s7       nref     bottom   vss      sky130_fd_pr__nfet_01v8_lvt  w=5
 * ============================================================================
 * deglitch filter and hold-off
 * ============================================================================
+* A starved inverter ramps a small MIM capacitor and a Schmitt trigger
+* restores the edge, so a decision passes only after it has held for about
+* 20 ns at tt (19 fF gave 30 ns), which rejects a comparator glitch. A
+* longer filter delays every hand-over of the step bench by the same time.
+*
 * A hand-over kicks the input common mode (pair channel charge, and the
 * output common-mode step through the feedback network), and a raw
-* comparator can follow the kick back. A starved inverter ramps a small MIM
-* capacitor and a Schmitt trigger restores the edge, so a decision passes
-* only after it has held for about 30 ns at tt, and nearly twice that at
-* ss_hot. A longer filter delays every hand-over of the step bench by the
-* same time.
-*
-* The kick outlasts the filter (it recovers within about 250 ns), so each
-* new decision is also held for a hold-off of about 550 ns at tt. At the
-* output's edge a precharged ramp starts to discharge through a current
-* sink mirrored from the 10 uA reference, and one hold line stays asserted
-* until the ramp crosses an inverter threshold. That line forces the
-* comparator's latch to the output's state. The first edge is never
-* delayed, and the hold-off ends before the step bench's return edge 1 us
-* later.
+* comparator could follow the kick back. The kick outlasts the filter (it
+* recovers within about 250 ns), so each new decision is held for a
+* hold-off of about 550 ns at tt. At the output's edge a precharged ramp
+* starts to discharge through a current sink mirrored from the 10 uA
+* reference, and one hold line stays asserted until the ramp crosses an
+* inverter threshold. That line forces the comparator's latch to the
+* output's state. The first edge is never delayed, and the hold-off ends
+* before the step bench's return edge 1 us later.
 .subckt deglitch vdd vss in pbias nbias nref out hold_high hold_low
 XMsrcp      src_p    pbias    vdd      vdd      sky130_fd_pr__pfet_01v8_lvt  w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 0.56 uA, half a cb_tail finger
 XMswp       ramp     in       src_p    vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; switch only
 XMswn       ramp     in       src_n    vss      sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; switch only
 XMsrcn      src_n    nbias    vss      vss      sky130_fd_pr__nfet_01v8      w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  ; 0.56 uA, equal to the pull-up
-XCramp      ramp     vss      sky130_fd_pr__cap_mim_m3_1  w=2.5  l=2.5                                         ; 14 fF, 23 ns to mid-rail at tt
+XCramp      ramp     vss      sky130_fd_pr__cap_mim_m3_1  w=2.5  l=2.5                                         ; 14 fF
 
 * schmitt trigger
 XMschp1     sch_p    ramp     vdd      vdd      sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; logic
