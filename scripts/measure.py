@@ -54,6 +54,17 @@ def read_wrdata(path, names=None):
     return table
 
 
+def list_rows(path, what):
+    """Line numbers and fields of each non-empty line of a bench's list file."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: {what} missing")
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if fields:
+                yield number, fields
+
+
 def complex_column(table, stem):
     return table[f"{stem}_re"] + 1j * table[f"{stem}_im"]
 
@@ -198,41 +209,29 @@ def check_states(folder):
     states.txt after every operating point.
     """
     path = os.path.join(folder, "states.txt")
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: detector states missing")
     count = 0
-    with open(path) as handle:
-        for number, line in enumerate(handle, start=1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                levels = [float(field) for field in fields]
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number") from None
-            if len(levels) != 2:
-                raise MeasureError(f"{path}:{number}: expected n_sel and p_sel levels")
-            for level in levels:
-                if 0.1 < level < 0.9:
-                    raise MeasureError(f"{path}:{number}: detector output at {level:.2f} of vdd, not a logic level")
-            count += 1
+    for number, fields in list_rows(path, "detector states"):
+        try:
+            levels = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
+        if len(levels) != 2:
+            raise MeasureError(f"{path}:{number}: expected n_sel and p_sel levels")
+        for level in levels:
+            if 0.1 < level < 0.9:
+                raise MeasureError(f"{path}:{number}: detector output at {level:.2f} of vdd, not a logic level")
+        count += 1
     if count == 0:
         raise MeasureError(f"{path}: no detector state recorded")
 
 
 def read_points(folder, name):
     path = os.path.join(folder, name)
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: point list missing")
     points = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, start=1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 4:
-                raise MeasureError(f"{path}:{number}: expected file, icm, direction, lp")
-            points.append((fields[0], float(fields[1]), fields[2], int(float(fields[3]))))
+    for number, fields in list_rows(path, "point list"):
+        if len(fields) != 4:
+            raise MeasureError(f"{path}:{number}: expected file, icm, direction, lp")
+        points.append((fields[0], float(fields[1]), fields[2], int(float(fields[3]))))
     if not points:
         raise MeasureError(f"{path}: no points")
     return points
@@ -258,23 +257,17 @@ def checked_points(args):
 def read_lines(folder):
     """Segment lines (n_en n_full p_en p_full over vdd) at each simulated point, by file."""
     path = os.path.join(folder, "lines.txt")
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: segment lines missing")
     lines = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, start=1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 5:
-                raise MeasureError(f"{path}:{number}: expected file and four line levels")
-            try:
-                levels = [float(field) for field in fields[1:]]
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number") from None
-            if any(0.1 < level < 0.9 for level in levels):
-                raise MeasureError(f"{path}:{number}: a segment line is not at a logic level")
-            lines[fields[0]] = [int(level > 0.5) for level in levels]
+    for number, fields in list_rows(path, "segment lines"):
+        if len(fields) != 5:
+            raise MeasureError(f"{path}:{number}: expected file and four line levels")
+        try:
+            levels = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
+        if any(0.1 < level < 0.9 for level in levels):
+            raise MeasureError(f"{path}:{number}: a segment line is not at a logic level")
+        lines[fields[0]] = [int(level > 0.5) for level in levels]
     return lines
 
 
@@ -413,20 +406,14 @@ def decision_times(folder, overdrive):
                         ["time", "v(inp)", "v(xwindet.raw_n)", "v(xwindet.raw_p)", "v(vdd)"] + list(holds.values()))
     time, icm, rail = table["time"], table["v(inp)"], table["v(vdd)"]
     path = os.path.join(folder, "decisions.txt")
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: step list missing")
     steps = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, start=1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 3 or fields[0] not in ("n_rise", "n_fall", "p_rise", "p_fall"):
-                raise MeasureError(f"{path}:{number}: expected step name, time and trip point")
-            try:
-                steps.append((fields[0], float(fields[1]), float(fields[2])))
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number") from None
+    for number, fields in list_rows(path, "step list"):
+        if len(fields) != 3 or fields[0] not in ("n_rise", "n_fall", "p_rise", "p_fall"):
+            raise MeasureError(f"{path}:{number}: expected step name, time and trip point")
+        try:
+            steps.append((fields[0], float(fields[1]), float(fields[2])))
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
     if len(steps) != 4:
         raise MeasureError(f"{path}: {len(steps)} steps, expected 4")
     for name, at, trip in steps:
@@ -452,27 +439,21 @@ def decision_times(folder, overdrive):
 
 def read_holds(folder, name="holds.txt"):
     path = os.path.join(folder, name)
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: hold list missing")
     holds = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, start=1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 5 or fields[3] not in ("up", "down"):
-                raise MeasureError(f"{path}:{number}: expected begin, end, icm, up or down, lp")
-            try:
-                begin, end, icm, lp = float(fields[0]), float(fields[1]), float(fields[2]), float(fields[4])
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number") from None
-            if not begin < end:
-                raise MeasureError(f"{path}:{number}: hold ends at {end:.4g} s, before it begins")
-            if holds and begin < holds[-1][1]:
-                raise MeasureError(f"{path}:{number}: hold begins before the one above it ends")
-            if lp not in (0, 1):
-                raise MeasureError(f"{path}:{number}: lp {fields[4]} is not 0 or 1")
-            holds.append((begin, end, icm, fields[3], int(lp)))
+    for number, fields in list_rows(path, "hold list"):
+        if len(fields) != 5 or fields[3] not in ("up", "down"):
+            raise MeasureError(f"{path}:{number}: expected begin, end, icm, up or down, lp")
+        try:
+            begin, end, icm, lp = float(fields[0]), float(fields[1]), float(fields[2]), float(fields[4])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
+        if not begin < end:
+            raise MeasureError(f"{path}:{number}: hold ends at {end:.4g} s, before it begins")
+        if holds and begin < holds[-1][1]:
+            raise MeasureError(f"{path}:{number}: hold begins before the one above it ends")
+        if lp not in (0, 1):
+            raise MeasureError(f"{path}:{number}: lp {fields[4]} is not 0 or 1")
+        holds.append((begin, end, icm, fields[3], int(lp)))
     if not holds:
         raise MeasureError(f"{path}: no holds")
     return holds
