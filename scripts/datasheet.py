@@ -472,17 +472,53 @@ PINS = [
 
 DIAGRAM = """\
 ```
-                 vrefn vrefp                        lp
-                   |     |                          |
-   inp ----+--->[ windet: 2 x cmp, deglitch ]--n_sel, p_sel-->[ select ]
-   inn ----+                                                       |
-           |                     en, full and complement lines     |
-           |      +------------------------------------------------+
+                 vrefn vrefp                                                lp
+                   |     |                                                   |
+   inp ----+--->[ windet: 2 x cmp, deglitch, hold-off ]--n_sel, p_sel-->[ select ]
+   inn ----+                                                                 |
+           |                     en, full and complement lines               |
+           |      +----------------------------------------------------------+
            |      v
            +-->[ core: ncore + ncmfb (a, b)  |  pcore + pcmfb (a, b) ]---> outp, outn
                   ^  gate bias lines                       ^ vocm
    ibias ------>[ bias ]------------------------------------+
 ```"""
+
+
+# closed-loop network
+FEEDBACK_NETWORK = ("200 kOhm res_high_po in inverting feedback, with a 10 um x 10 um MIM capacitor (about 0.21 pF) "
+                    "across each feedback resistor, loop factor one half")
+FEEDBACK_CAP_SIDE = 10.0
+
+
+def feedback_cap_sides(bench_folder):
+    """cf_side of every deck that includes the closed-loop network, by deck."""
+    sides = {}
+    for name in sorted(os.listdir(bench_folder)):
+        path = os.path.join(bench_folder, name)
+        if not name.endswith(".sp") or not os.path.isfile(path):
+            continue
+        with open(path) as handle:
+            text = handle.read()
+        if not re.search(r"^\.include\s+bench/closed_loop\.sp\s*$", text, re.MULTILINE):
+            continue
+        match = re.search(r"^\.param\b.*\bcf_side\s*=\s*([0-9.]+)\b", text, re.MULTILINE)
+        if not match:
+            raise DatasheetError(f"{path}: includes the closed-loop network but sets no cf_side")
+        sides[name] = float(match.group(1))
+    if not sides:
+        raise DatasheetError(f"{bench_folder}: no deck includes bench/closed_loop.sp")
+    return sides
+
+
+def check_feedback_network(bench_folder):
+    # The datasheet's text names the capacitor, so a deck with another one stops it.
+    sides = feedback_cap_sides(bench_folder)
+    other = {name: side for name, side in sides.items() if side != FEEDBACK_CAP_SIDE}
+    if other:
+        raise DatasheetError("feedback capacitor side differs from the datasheet's "
+                             f"{FEEDBACK_CAP_SIDE:g} um in " + ", ".join(f"{name} ({side:g} um)"
+                                                                     for name, side in other.items()))
 
 
 def top_ports():
@@ -586,8 +622,9 @@ def section_conditions(context):
                 ["vrefn, vrefp", "0.775 V, 0.830 V"],
                 ["ibias", "10 uA"],
                 ["load on each output", "1 pF"],
-                ["closed-loop benches", "200 kOhm res_high_po in inverting feedback, loop factor one half"],
-            ]), ""]
+                ["closed-loop benches", FEEDBACK_NETWORK],
+            ]), "",
+            "Without the feedback capacitors the loop rings, and the settling row fails at every corner.", ""]
 
 
 def section_selection(context):
@@ -806,8 +843,11 @@ def section_results(context):
 
 def section_feedback(context):
     lines = ["## 6 Gain in the feedback circuit", "",
-             "The step bench puts the amplifier in inverting feedback with equal 200 kOhm resistors, a loop factor "
-             "of one half and 1 pF on each output. Its loop gain T is taken by double injection below, inside and "
+             "The step bench puts the amplifier in inverting feedback with equal 200 kOhm res_high_po resistors, "
+             "a 10 um x 10 um MIM capacitor (about 0.21 pF) across each feedback resistor, a loop factor of one "
+             "half and 1 pF on each output. The capacitors hold the loop factor at one half above the pole that "
+             "the resistors make with the amplifier's input capacitance, and the figures below hold only with "
+             "them. Its loop gain T is taken by double injection below, inside and "
              "above the window. The loaded gain is T over the loop factor, and the closed-loop gain error from the "
              "loop is -1 / (1 + T) at low frequency.", ""]
     runs = context["step"]
@@ -926,6 +966,7 @@ def label_of(folder):
 
 def generate(run_folder, signoff_folder, out_path, figure_folder, given_commit=None, schematic_folder=None,
              schematic_commit=None):
+    check_feedback_network(os.path.join(ROOT, "bench"))
     logta_config = load_config(os.path.join(signoff_folder, "logta.toml"))
     core_config = load_config(os.path.join(signoff_folder, "core.toml"))
     pending = read_pending(os.path.join(signoff_folder, "pending"))

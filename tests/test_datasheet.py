@@ -274,6 +274,16 @@ class KnownRun(unittest.TestCase):
         self.assertIn("| tt | -98.0 | 98.0 | -98.0 | -0.9800 (-2.00 %) | -0.9800 (-2.00 %) |", self.text)
         self.assertIn("| ss_cold | not run | not run | not run | not run | not run |", self.text)
 
+    def test_closed_loop_network(self):
+        capacitor = "a 10 um x 10 um MIM capacitor (about 0.21 pF) across each feedback resistor"
+        self.assertIn("| closed-loop benches | 200 kOhm res_high_po in inverting feedback, with " + capacitor
+                      + ", loop factor one half |", self.text)
+        self.assertIn("Without the feedback capacitors the loop rings, and the settling row fails at every corner.",
+                      self.text)
+        section = self.text.split("## 6 Gain in the feedback circuit", 1)[1]
+        opening = section.strip().split("\n", 1)[0]
+        self.assertIn("equal 200 kOhm res_high_po resistors, " + capacitor, opening)
+
     def test_handover_and_power(self):
         self.assertIn("The excursion is 5 mV after n_en rises at 30 us", self.text)
         self.assertIn("| tt | 156.5 | 140.0 | 0.252 |", self.text)
@@ -340,6 +350,46 @@ class Variants(unittest.TestCase):
         self.assertIn("| tt | not run | not run | not run | not run | not run | not run |", text)
         self.assertIn("The step bench was not run at any corner", text)
         self.assertFalse(os.path.exists(os.path.join(self.out, "datasheet_step.png")))
+
+
+# ============================================================================
+# Closed-loop decks against the datasheet's network
+# ============================================================================
+class FeedbackNetwork(unittest.TestCase):
+    def setUp(self):
+        sys.path.insert(0, os.path.join(ROOT, "scripts"))
+        import datasheet
+        self.datasheet = datasheet
+        self.folder = tempfile.mkdtemp(prefix="datasheet_bench_")
+        for name in ("closed_loop.sp", "step.sp", "hold.sp", "function_setup.sp", "ac.sp"):
+            shutil.copy(os.path.join(ROOT, "bench", name), self.folder)
+
+    def tearDown(self):
+        sys.path.remove(os.path.join(ROOT, "scripts"))
+        shutil.rmtree(self.folder)
+
+    def edit(self, name, old, new):
+        path = os.path.join(self.folder, name)
+        with open(path) as handle:
+            text = handle.read()
+        self.assertIn(old, text)
+        with open(path, "w") as handle:
+            handle.write(text.replace(old, new, 1))
+
+    def test_project_decks(self):
+        sides = self.datasheet.feedback_cap_sides(os.path.join(ROOT, "bench"))
+        self.assertEqual(sorted(sides), ["function_setup.sp", "hold.sp", "step.sp"])
+        self.datasheet.check_feedback_network(os.path.join(ROOT, "bench"))
+
+    def test_other_capacitor_refused(self):
+        self.edit("hold.sp", "cf_side=10", "cf_side=12")
+        with self.assertRaisesRegex(self.datasheet.DatasheetError, r"hold\.sp \(12 um\)"):
+            self.datasheet.check_feedback_network(self.folder)
+
+    def test_missing_capacitor_size_refused(self):
+        self.edit("step.sp", " cf_side=10", "")
+        with self.assertRaisesRegex(self.datasheet.DatasheetError, "step.sp: includes the closed-loop network"):
+            self.datasheet.check_feedback_network(self.folder)
 
 
 # ============================================================================

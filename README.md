@@ -25,12 +25,12 @@ latch, so that the kick of the hand-over it causes cannot undo it.
 ## 1 Block diagram
 
 ```
-                 vrefn vrefp                        lp
-                   |     |                          |
+                 vrefn vrefp                                                lp
+                   |     |                                                   |
    inp ----+--->[ windet: 2 x cmp, deglitch, hold-off ]--n_sel, p_sel-->[ select ]
-   inn ----+                                                       |
-           |                     en, full and complement lines     |
-           |      +------------------------------------------------+
+   inn ----+                                                                 |
+           |                     en, full and complement lines               |
+           |      +----------------------------------------------------------+
            |      v
            +-->[ core: ncore + ncmfb (a, b)  |  pcore + pcmfb (a, b) ]---> outp, outn
                   ^  gate bias lines                       ^ vocm
