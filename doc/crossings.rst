@@ -8,6 +8,18 @@ CI, with ``signoff sim bench/crossings.toml BENCH --corner CORNER
 --samples 0`` (``--at lp=1,0`` for ac and cmloop) at commit 86f2be0. These
 are the runs that ``make crossings`` makes, one corner at a time.
 
+Every figure below belongs to the circuit of commit 86f2be0, whose window
+comparators had load fingers 1.2 um long in a 4:5 ratio and a 4 uA tail,
+and whose detector had no hold-off. The comparator has since been rebuilt
+with load fingers 2.4 um long in a 3:4 ratio and a 6.3 uA tail, and the
+hold-off has been added (design notes 6.1 and 6.3). The present circuit
+has not been run at the crossings, so the figures that depend on the
+detector (extra detector edges, function errors and ``handover_cm``)
+describe the earlier comparator. The earlier comparator's hysteresis and
+trip points are not given, because they do not describe the present one.
+The present figures at the corners of the limits are in the datasheet,
+section 5.
+
 .. list-table::
    :header-rows: 1
    :widths: 20 14 14 16 20
@@ -83,16 +95,6 @@ row of ``signoff/logta.toml`` that it stands for.
      - -1.6 to 4.6 mV
      - -1.3 to 5.2 mV
      - -4.8 to 5.3 mV
-   * - hysteresis (10 to 16 mV)
-     - 11.5 to 11.7 mV
-     - 10.5 to 10.9 mV
-     - 10.6 to 11.1 mV
-     - 11.5 to 11.6 mV
-   * - trip point from its reference, no mismatch
-     - 5.9 mV
-     - 5.6 mV
-     - 5.6 mV
-     - 5.9 mV
    * - extra detector edges (0)
      - 0
      - 0
@@ -114,7 +116,8 @@ row of ``signoff/logta.toml`` that it stands for.
      - 16.6 mV
      - 12.8 mV
 
-Every block works at the four crossings. Two rows are missed there. The
+Every block of that circuit worked at the four crossings. Two rows are
+missed there. The
 common-mode loop targets lie up to 0.9 mV outside their 5 mV band at
 ss_cold_high, ff_rc_high and ss_rc_low, and the hand-over excursion is
 12.8 to 16.6 mV, as in the open ``handover_cm`` row. The crossings were

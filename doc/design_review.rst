@@ -525,4 +525,50 @@ so it was not reviewed again.
 9 Results of the revised detector
 ---------------------------------
 
-RESULTS_TO_FILL
+The figures below come from the sign-off run in the clean-clone CI at
+commit 7196c99 (extracted core cells; bias, detector and select on the
+schematic), unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 16
+
+   * - Findings
+     - Result
+     - State
+   * - G1, K1
+     - ``function_mismatch`` on the crossing bench: 0 errors in each of the
+       8 samples at tt, ss_cold and ff_hot, against 90 errors in 7 of 24
+       runs at commit 3adfbd6 before the hold-off (design note 3.10).
+       ``holdoff`` 422 to 746 ns over 30 samples at the four corners (485
+       to 641 ns without mismatch).
+     - met
+   * - G2, K2
+     - ``hysteresis_mismatch`` 8.75 mV at least (ff_hot sample 29) and at
+       most 19.4 mV, 1.9 to 2.2 mV sigma by corner; ``hysteresis`` 12.9 to
+       14.5 mV without mismatch, with each trip point 6.4 to 7.3 mV from
+       its reference; ``trip_guard`` 12.93 mV at most; ``decision_time``
+       38.7 ns at ss_hot.
+     - met
+   * - G3
+     - ``hold_edges``: the cycling of ff_hot sample 1 with LP low is gone.
+       Three of 32 runs count one edge each, a lone first decision 1.02 us
+       into a hold with no reversal (design note 6.8).
+     - open, listed in ``signoff/pending``
+   * - G5
+     - The counts by kind before and after are in design note 3.10; the
+       function rows give 0 errors at every corner, and
+       ``handover_step_mv`` is 0.12 mV at most without mismatch and 3.2 mV
+       with it.
+     - met
+   * - G8
+     - CI took 33 min 59 s at commit ebf88a7, 36 min 21 s at commit
+       e9e0d91 and 58 min 19 s at commit 7196c99 (the same benches) on 8
+       cores, against 35 min 32 s before, with the held-input bench's 32
+       runs (about 47 core-minutes) added. The crossing bench and the step
+       bench's operating points took off less than the new bench added,
+       so the aim of 27 minutes is not met.
+     - open
+   * - K4
+     - ``settling`` 389.4 ns at ss_hot.
+     - met

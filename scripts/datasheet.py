@@ -622,7 +622,7 @@ def section_conditions(context):
                 ["vrefn, vrefp", "0.775 V, 0.830 V"],
                 ["ibias", "10 uA"],
                 ["load on each output", "1 pF"],
-                ["closed-loop benches", FEEDBACK_NETWORK],
+                ["closed-loop benches (step, function, crossing, hold)", FEEDBACK_NETWORK],
             ]), "",
             "Without the feedback capacitors the loop rings, and the settling row fails at every corner.", ""]
 

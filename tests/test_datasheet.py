@@ -107,6 +107,14 @@ def generate(run, out):
                           capture_output=True, text=True)
 
 
+def replace_once(test, path, old, new):
+    with open(path) as handle:
+        text = handle.read()
+    test.assertIn(old, text)
+    with open(path, "w") as handle:
+        handle.write(text.replace(old, new, 1))
+
+
 def table_line(text, first):
     lines = [line for line in text.splitlines() if line.startswith(f"| {first} |")]
     if len(lines) != 1:
@@ -276,7 +284,7 @@ class KnownRun(unittest.TestCase):
 
     def test_closed_loop_network(self):
         capacitor = "a 10 um x 10 um MIM capacitor (about 0.21 pF) across each feedback resistor"
-        self.assertIn("| closed-loop benches | 200 kOhm res_high_po in inverting feedback, with " + capacitor
+        self.assertIn("| closed-loop benches (step, function, crossing, hold) | 200 kOhm res_high_po in inverting feedback, with " + capacitor
                       + ", loop factor one half |", self.text)
         self.assertIn("Without the feedback capacitors the loop rings, and the settling row fails at every corner.",
                       self.text)
@@ -369,12 +377,7 @@ class FeedbackNetwork(unittest.TestCase):
         shutil.rmtree(self.folder)
 
     def edit(self, name, old, new):
-        path = os.path.join(self.folder, name)
-        with open(path) as handle:
-            text = handle.read()
-        self.assertIn(old, text)
-        with open(path, "w") as handle:
-            handle.write(text.replace(old, new, 1))
+        replace_once(self, os.path.join(self.folder, name), old, new)
 
     def test_project_decks(self):
         sides = self.datasheet.feedback_cap_sides(os.path.join(ROOT, "bench"))
@@ -406,12 +409,7 @@ class BadInputs(unittest.TestCase):
         shutil.rmtree(self.folder)
 
     def edit(self, relative, old, new):
-        path = os.path.join(self.run_folder, relative)
-        with open(path) as handle:
-            text = handle.read()
-        self.assertIn(old, text)
-        with open(path, "w") as handle:
-            handle.write(text.replace(old, new, 1))
+        replace_once(self, os.path.join(self.run_folder, relative), old, new)
 
     def refused(self, message):
         result = generate(self.run_folder, self.out)

@@ -53,69 +53,87 @@ below gives the top-level ports in the order of the `logta` subcircuit.
 
 ## 2 Results
 
-The extracted figures come from one sign-off run, `signoff run
-signoff/logta.toml` in the clean-clone CI at commit b4bf8cb, with the four
+The sign-off figures come from one sign-off run, `signoff run
+signoff/logta.toml` in the clean-clone CI at commit 7196c99, with the four
 core cells extracted from their layouts (capacitance only) and the bias,
-detector and select blocks on the schematic. The schematic figures come
+detector and select blocks on the schematic. The schematic column comes
 from `signoff sim signoff/logta.toml` with `--schematic --samples 0` on
-every bench at the four corners, at the same commit. The model figures
-are the fitted Verilog-A model's own, from the model bench of the sign-off
-run. Each row gives its
-worst figure over the corners of the limits (tt 1.80 V 27 C, ss_cold
-1.71 V -40 C, ss_hot 1.71 V 85 C, ff_hot 1.89 V 85 C) and where it falls.
+every bench at the four corners at commit b4bf8cb, before the comparator
+was rebuilt and the hold-off was added, and is kept for comparison with
+the extracted core. The detector's rows have no figure there, because
+that run's comparator is not the present one. The model figures are the
+fitted Verilog-A model's own, from the model bench of the sign-off run.
+Each row gives its worst figure over the corners of the limits (tt
+1.80 V 27 C, ss_cold 1.71 V -40 C, ss_hot 1.71 V 85 C, ff_hot 1.89 V
+85 C) and where it falls.
 
-| row | limit | schematic | extracted | model | state |
+| row | limit | schematic, b4bf8cb | sign-off run | model | state |
 |---|---|---|---|---|---|
 | gain, 0.72 to 0.92 V, both modes | >= 55 dB | 60.99 dB, ff_hot, LP high | 62.22 dB, ff_hot, LP high | 62.24 dB, ff_hot | met |
 | ugf, LP high | >= 10 MHz | 21.81 MHz, ss_hot | 19.39 MHz, ss_hot | 19.23 MHz, ss_hot | met |
 | speed_ratio, 0.80 V | >= 1.3 | 1.77, ss_hot | 1.84, ss_hot | | met |
 | phase_margin, both modes | >= 60 deg | 74.6 deg, ss_hot, LP low | 71.7 deg, ss_hot, LP low | 73.7 deg, ss_hot | met |
-| cm_phase_margin, three regions, both modes | >= 55 deg | 67.5 deg, ff_hot, LP low | 60.5 deg, ff_hot, LP low | | met |
-| settling, each edge | <= 400 ns | 271.2 ns, ss_hot | 389.7 ns, ss_hot | | met |
+| cm_phase_margin, three regions, both modes | >= 55 deg | 67.5 deg, ff_hot, LP low | 60.2 deg, ff_hot, LP low | | met |
+| settling, each edge | <= 400 ns | 271.2 ns, ss_hot | 389.4 ns, ss_hot | | met |
 | function_typical | 0 errors | 0, tt | 0, tt | | met |
 | function | 0 errors | 0, every corner | 0, every corner | | met |
-| power, LP high, 0.80 V | <= 0.36 mW | 0.252 mW, tt | 0.252 mW, tt | | met |
-| power_full, LP low (reported) | none | 0.357 mW, tt | 0.357 mW, tt | | reported |
-| offset sigma, 30 samples (stretch) | <= 3 mV | not run | 2.32 mV, tt | | met |
+| power, LP high, 0.80 V | <= 0.36 mW | 0.252 mW, tt | 0.261 mW, tt | | met |
+| power_full, LP low (reported) | none | 0.357 mW, tt | 0.366 mW, tt | | reported |
+| offset sigma, 30 samples (stretch) | <= 3 mV | not run | 2.23 mV, tt | | met |
 | noise, 1 kHz to 10 MHz (stretch) | <= 150 uVrms | 56.1 uVrms, tt | 56.6 uVrms, tt | | met |
-| model_ugf, five ICM points, both modes | <= 15 % | 2.16 %, ss_cold; ff_hot stopped (see below) | 1.93 %, ss_cold | | met |
-| logic_bench, logic_reset | 0 failures, 0 unknowns | 0, 0 | | | met |
-| logic_slack, logic_route | >= 0 ns, 0 violations | 0.161 ns, 0 | | | met |
+| model_ugf, five ICM points, both modes | <= 15 % | 2.16 %, ss_cold; ff_hot stopped (see below) | 1.94 %, ss_cold | | met |
+| logic_bench, logic_reset | 0 failures, 0 unknowns | | 0, 0 | | met |
+| logic_slack, logic_route | >= 0 ns, 0 violations | | 0.161 ns, 0 | | met |
 
 The project adds rows of its own, from the design reviews, to the same
 configuration. They are judged the same way.
 
-| row | limit | schematic | extracted | state |
+| row | limit | schematic, b4bf8cb | sign-off run | state |
 |---|---|---|---|---|
 | ugf_flatness, LP high | <= 1.2 | 1.17, ss_cold | 1.16, ss_cold | met |
 | window_end_gain, both cores at 0.75 and 0.86 V | >= 55 dB | 65.5 dB, ff_hot | 65.8 dB, ff_hot | met |
 | window_end_phase_margin | >= 60 deg | 74.6 deg, ss_hot | 71.7 deg, ss_hot | met |
 | gain_fast_low_supply, ff, 85 C, 1.71 V | >= 55 dB | 60.3 dB | 61.5 dB | met |
-| feedback_phase_margin, step bench loop | >= 60 deg | 72.3 deg, ff_hot | 68.5 deg, ff_hot | met |
-| handover_cm | <= 10 mV | 16.3 mV, ff_hot | 24.1 mV, ff_hot | missed |
-| hysteresis, each comparator | 10 to 16 mV | 10.33 to 11.77 mV | (no drawn cell) | met |
-| trip_guard, 30 samples | <= 17 mV | 13.5 mV, ss_cold | (no drawn cell) | met |
-| trip_edges, 30 samples | 0 | 0, every corner | (no drawn cell) | met |
-| function_mismatch, 8 samples | 0 errors | not run | 25, ff_hot, 14 of 24 runs | missed |
-| cmfb_target_error | -5 to 5 mV | 5.60 mV, ss_hot | 4.65 mV, ff_hot | met (extracted) |
-| cmfb_target_mismatch, 30 samples, 3 sigma | -20 to 20 mV | not run | -18.4 mV, tt | met |
-| cmfb_target_mismatch_full, 30 samples, 3 sigma | -20 to 20 mV | not run | -14.7 mV, tt | met |
+| feedback_phase_margin, step bench loop, 0.21 pF MIM across each feedback resistor | >= 60 deg | 72.3 deg, ff_hot | 68.4 deg, ff_hot | met |
+| handover_cm | <= 10 mV | 16.3 mV, ff_hot | 18.0 mV, ff_hot | missed |
+| hysteresis, each comparator | 10 to 16 mV | | 12.9 to 14.5 mV, each trip point 6.4 to 7.3 mV from its reference | met |
+| hysteresis_mismatch, 30 samples | >= 8 mV | | 8.75 mV, ff_hot | met |
+| decision_time, ss_hot | <= 40 ns | | 38.7 ns | met |
+| holdoff, 30 samples | 350 to 850 ns | | 422 to 746 ns | met |
+| trip_guard, 30 samples | <= 17 mV | | 12.9 mV, tt | met |
+| trip_edges, 30 samples | 0 | | 0, every corner | met |
+| hold_edges, 8 samples, both modes | 0 | | 1 in 3 of 32 runs | missed |
+| function_mismatch, 8 samples | 0 errors | not run | 0, every sample | met |
+| cmfb_target_error | -5 to 5 mV | 5.60 mV, ss_hot | 4.65 mV, ff_hot | met (sign-off run) |
+| cmfb_target_mismatch, 30 samples, 3 sigma | -20 to 20 mV | not run | -19.5 mV, tt | met |
+| cmfb_target_mismatch_full, 30 samples, 3 sigma | -20 to 20 mV | not run | -16.0 mV, tt | met |
 
-Two schematic figures miss where the extracted core meets the row, and
-sign-off judges these rows on the extracted core. The NMOS core's loops
-hold the output common mode 5.6 mV above vocm on the schematic at ss_hot
-and 0.75 V, against 4.7 mV at most on the extracted core, for which the
-bias mirrors were sized to the drawn load fingers (design note 4.20). At
-ff_hot the schematic model bench stopped, because one
-operating point of its transistor sweep came from ngspice's transient
-fallback, which `model/bench.py` refuses. The mismatch rows were not run on
-the schematic.
+The hysteresis and trip points are those of the trip bench without
+mismatch at the four corners. The trip points lie almost symmetrically
+about each reference, so a rising input common mode trips about 7 mV
+above the reference and a falling one about 7 mV below it.
+
+The closed-loop benches (step, function, crossing and hold) put the
+amplifier in inverting feedback with 200 kOhm res_high_po resistors, a
+10 um x 10 um MIM capacitor (about 0.21 pF) across each feedback resistor,
+a loop factor of one half and 1 pF on each output. Without the feedback
+capacitors the loop rings, and the settling row fails at every corner.
+
+Two schematic figures of the b4bf8cb run miss where the extracted core
+meets the row, and sign-off judges these rows on the extracted core. The
+NMOS core's loops held the output common mode 5.6 mV above vocm on the
+schematic at ss_hot and 0.75 V, against 4.7 mV at most on the extracted
+core, for which the bias mirrors were sized to the drawn load fingers
+(design note 4.20). At ff_hot that run's model bench stopped, because
+one operating point of its transistor sweep came from ngspice's
+transient fallback, which `model/bench.py` refuses. The mismatch rows
+were not run on the schematic.
 
 The step bench's loop-gain operating points still come from the transient
 fallback, which signoff notes (design review F6). Every row that is not
 met, and every part that is not built yet, is listed with its figure in
 `signoff/pending`. The datasheet (`doc/datasheet.md`, written by `make
-datasheet` from the same runs) gives every figure by corner. Design
+datasheet` from the sign-off run) gives every figure by corner. Design
 failures are kept in `doc/design_notes.rst`, the review findings in
 `doc/design_review.rst`, the core devices' Vds - Vdsat at the binding cases
 in `doc/margins.rst`, the crossing corners' results in
@@ -130,14 +148,15 @@ row ends, the a and b segments interleaved, the CMFB pairs, tail and load
 mirrors and the diodes they copy matched the same way, every device in
 fingers of its netlist's width, body taps inside each row, and one metal-2
 track per net over each row with a metal-3 trunk per net. Every port is
-labelled on metal 3 in the cell's top. `signoff run signoff/core.toml` at
-commit b4bf8cb gave the results below, with zero DRC errors in both decks,
-an LVS match for every cell and the planted n-well fault caught by DRC.
+labelled on metal 3 in the cell's top. `signoff run signoff/core.toml` in
+the clean-clone CI at commit 7196c99 gave the results below, with zero DRC
+errors in both decks, an LVS match for every cell and the planted n-well
+fault caught by DRC.
 
 | cell | size (um) | area (um2) |
 |---|---|---|
 | ncore | 45.5 x 114.9 | 5228 |
-| pcore | 109.1 x 142.4 | 15535 |
+| pcore | 120.1 x 142.4 | 17109 |
 | ncmfb | 83.2 x 146.4 | 12187 |
 | pcmfb | 78.8 x 70.6 | 5559 |
 
@@ -231,7 +250,7 @@ each on one ngspice thread.
 | `make model` | fits the Verilog-A model to the schematic blocks and prints it against the transistors | 26 s |
 | `make model-records` | the model's ICM sweeps in 2 mV steps and a slow hand-over at every corner (`doc/model_records.rst`) | 32 s |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the last sign-off run (`RUN_COMMIT`, `SCHEMATIC_RUN` name its sources) | 4 s |
-| `make test` | tests of the extractors, function check, fit, datasheet and reset test | 42 s, 125 tests |
+| `make test` | tests of the extractors, function check, fit, datasheet and reset test | 52 s, 129 tests |
 | `make margins` | Vds - Vdsat of every core device at the binding cases (`doc/margins.rst`) | 34 s |
 | `make crossings` | each block's shortest bench at the crossing corners, outside CI | see `doc/crossings.rst` |
 
@@ -239,9 +258,9 @@ each on one ngspice thread.
 tt, ss, ff, sf, fs, VDD 1.6 to 2.0 V, TEMP -55 to 125 C), and `make model`
 takes the same arguments. The times were taken at commit c87c5fc with an
 empty HOME (`make datasheet` at dfc4562), the margins at commit e0dd9c1,
-and `make test`, `make layout` and `make pictures` at commit ebf88a7 in a
-working tree. `python3` must be the system
-Python that has NumPy, SciPy and matplotlib, or `PYTHON=` names one.
+`make layout` and `make pictures` at commit ebf88a7 in a working tree, and
+`make test` in the clean-clone CI at commit 7196c99. `python3` must be the
+system Python that has NumPy, SciPy and matplotlib, or `PYTHON=` names one.
 
 ## 7 Sign-off
 
@@ -255,7 +274,7 @@ While rows or parts stay in `signoff/pending` the verdict is at best
 SIGNOFF OPEN. CI (`.ci/run`) installs what it uses, runs `make test` and
 `make layout`, runs `signoff run` on every configuration in `signoff/`, the
 two side by side, and prints `signoff/pending`. On a clean clone with an
-empty HOME it took 23 min 9 s on 8 cores at commit b4bf8cb (SIGNOFF PASS
+empty HOME it took 58 min 19 s on 8 cores at commit 7196c99 (SIGNOFF PASS
 for `core`, SIGNOFF OPEN for `logta` with exactly the rows of
 `signoff/pending` open, and every planted fault caught).
 
