@@ -486,9 +486,9 @@ DIAGRAM = """\
 
 
 # closed-loop network
-FEEDBACK_NETWORK = ("200 kOhm res_high_po in inverting feedback, with a 10 um x 10 um MIM capacitor (about 0.21 pF) "
-                    "across each feedback resistor, loop factor one half")
 FEEDBACK_CAP_SIDE = 10.0
+FEEDBACK_CAPACITOR = (f"a {FEEDBACK_CAP_SIDE:g} um x {FEEDBACK_CAP_SIDE:g} um MIM capacitor (about 0.21 pF) "
+                      "across each feedback resistor")
 
 
 def feedback_cap_sides(bench_folder):
@@ -622,7 +622,8 @@ def section_conditions(context):
                 ["vrefn, vrefp", "0.775 V, 0.830 V"],
                 ["ibias", "10 uA"],
                 ["load on each output", "1 pF"],
-                ["closed-loop benches (step, function, crossing, hold)", FEEDBACK_NETWORK],
+                ["closed-loop benches (step, function, crossing, hold)",
+                 f"200 kOhm res_high_po in inverting feedback, with {FEEDBACK_CAPACITOR}, loop factor one half"],
             ]), "",
             "Without the feedback capacitors the loop rings, and the settling row fails at every corner.", ""]
 
@@ -844,11 +845,10 @@ def section_results(context):
 def section_feedback(context):
     lines = ["## 6 Gain in the feedback circuit", "",
              "The step bench puts the amplifier in inverting feedback with equal 200 kOhm res_high_po resistors, "
-             "a 10 um x 10 um MIM capacitor (about 0.21 pF) across each feedback resistor, a loop factor of one "
-             "half and 1 pF on each output. The capacitors hold the loop factor at one half above the pole that "
-             "the resistors make with the amplifier's input capacitance, and the figures below hold only with "
-             "them. Its loop gain T is taken by double injection below, inside and "
-             "above the window. The loaded gain is T over the loop factor, and the closed-loop gain error from the "
+             f"{FEEDBACK_CAPACITOR}, a loop factor of one half and 1 pF on each output. The capacitors hold the "
+             "loop factor at one half above the pole that the resistors make with the amplifier's input "
+             "capacitance, and the figures below hold only with them. Its loop gain T is taken by double "
+             "injection below, inside and above the window. The loaded gain is T over the loop factor, and the closed-loop gain error from the "
              "loop is -1 / (1 + T) at low frequency.", ""]
     runs = context["step"]
     rows, settled = [], []
