@@ -117,13 +117,13 @@ row of ``signoff/logta.toml`` that it stands for.
      - 12.8 mV
 
 Every block of that circuit worked at the four crossings. Two rows are
-missed there. The
-common-mode loop targets lie up to 0.9 mV outside their 5 mV band at
-ss_cold_high, ff_rc_high and ss_rc_low, and the hand-over excursion is
-12.8 to 16.6 mV, as in the open ``handover_cm`` row. The crossings were
-run on the schematic only, where the core's multi-finger instances move
-the loop targets by a few mV against the extracted core (design note
-4.19), and the cause of the target misses was not looked into further.
+missed there. The common-mode loop targets lie up to 0.9 mV outside their
+5 mV band at ss_cold_high, ff_rc_high and ss_rc_low, and the hand-over
+excursion is 12.8 to 16.6 mV, as in the open ``handover_cm`` row. The
+crossings were run on the schematic only, where the core's multi-finger
+instances move the loop targets by a few mV against the extracted core
+(design note 4.19), and the cause of the target misses was not looked
+into further.
 These crossings are not rows of the sign-off configuration, so their
 misses are listed under ``crossings`` in ``signoff/pending``. The power
 limit is set at tt only; at ff_rc_high LP low draws 0.395 mW.

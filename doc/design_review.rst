@@ -562,12 +562,13 @@ schematic), unless a row names another run.
        with it.
      - met
    * - G8
-     - CI took 33 min 59 s at commit ebf88a7, 36 min 21 s at commit
-       e9e0d91 and 58 min 19 s at commit 7196c99 (the same benches) on 8
-       cores, against 35 min 32 s before, with the held-input bench's 32
-       runs (about 47 core-minutes) added. The crossing bench and the step
-       bench's operating points took off less than the new bench added,
-       so the aim of 27 minutes is not met.
+     - CI took 33 min 59 s at commit ebf88a7 and 36 min 21 s at commit
+       e9e0d91 on 8 cores against 35 min 32 s before, with the held-input
+       bench's 32 runs (about 47 core-minutes) added. The crossing bench
+       and the step bench's operating points took off less than the new
+       bench added, so the aim of 27 minutes is not met. At commit 7196c99,
+       with the same benches, CI took 58 min 19 s. The cause of that rise
+       has not been looked into.
      - open
    * - K4
      - ``settling`` 389.4 ns at ss_hot.
